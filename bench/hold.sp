@@ -1,0 +1,136 @@
+bolsterhold hold: VDD ripple against the held value, comparators clocked
+
+.param ripple=0 frequency=1e6 phase=0
+
+* supply with a free-running ripple, references through 50 Ohm
+Vdd vdd 0 sin({vdd} {ripple} {frequency} 0 0 {phase})
+Vrefh refh_src 0 {vrefh}
+Rrefh refh_src vrefh 50
+Vrefl refl_src 0 {vrefl}
+Rrefl refl_src vrefl 50
+
+* input at mid-window through 1 kOhm
+Vin in_src 0 0.9
+Rin in_src vin 1k
+Cin vin 0 20f
+* wire estimate: input pin to the switch, about 200 um of met2
+
+* clocks through 50 Ohm: track 0-40 ns, comparators rising at 50 ns
+Vcktrk cktrk_src 0 pulse(0 {vdd} 0 200p 200p 39.8n 100n)
+Rcktrk cktrk_src cktrk 50
+Vckcmp ckcmp_src 0 pulse(0 {vdd} 50n 200p 200p 44.8n 100n)
+Rckcmp ckcmp_src ckcmp 50
+
+* converting: trk_en high, comparators clocked, plates parked
+Rtrken vdd trken 50
+Vlow low_src 0 0
+Rlow low_src low 50
+Xtrk cktrk trken 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
+Xcktap cktrk 0 0 vdd vdd tapclk sky130_fd_sc_hd__clkbuf_4
+Ctapclk tapclk 0 30f
+* wire estimate: tap switch clock along the ladder, about 300 um
+Xckcmp ckcmp 0 0 vdd vdd cmpclk sky130_fd_sc_hd__clkbuf_4
+Ccmpclk cmpclk 0 30f
+* wire estimate: clock spine along 15 comparators, about 300 um
+Xbc0 low 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_2
+Xbc1 low 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_2
+Xbc2 low 0 0 vdd vdd pc2 sky130_fd_sc_hd__buf_2
+Xbc3 low 0 0 vdd vdd pc3 sky130_fd_sc_hd__buf_2
+Xbf0 low 0 0 vdd vdd pf0 sky130_fd_sc_hd__buf_2
+Xbf1 low 0 0 vdd vdd pf1 sky130_fd_sc_hd__buf_2
+Xbf2 low 0 0 vdd vdd pf2 sky130_fd_sc_hd__buf_2
+Xbf3 low 0 0 vdd vdd pf3 sky130_fd_sc_hd__buf_2
+Xbf4 low 0 0 vdd vdd pf4 sky130_fd_sc_hd__buf_2
+Xbf5 low 0 0 vdd vdd pf5 sky130_fd_sc_hd__buf_2
+
+* front end
+Xsw vin vhold trk vdd 0 bh_bootsw
+Xhold vhold pc0 pc1 pc2 pc3 pf0 pf1 pf2 pf3 pf4 pf5 vrefh vdd 0 bh_hold
+Cvhold vhold 0 15f
+* wire estimate: VHOLD on met4 to 15 comparator inputs, about 250 um
+
+* ladder and the 15 comparator inputs
+Xladder vrefh vrefl tapclk vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr14 vr15
++ vdd 0 bh_ladder
+Xcmp1 vhold vr1 cmpclk q1 qb1 vdd 0 bh_cmp
+Xcmp2 vhold vr2 cmpclk q2 qb2 vdd 0 bh_cmp
+Xcmp3 vhold vr3 cmpclk q3 qb3 vdd 0 bh_cmp
+Xcmp4 vhold vr4 cmpclk q4 qb4 vdd 0 bh_cmp
+Xcmp5 vhold vr5 cmpclk q5 qb5 vdd 0 bh_cmp
+Xcmp6 vhold vr6 cmpclk q6 qb6 vdd 0 bh_cmp
+Xcmp7 vhold vr7 cmpclk q7 qb7 vdd 0 bh_cmp
+Xcmp8 vhold vr8 cmpclk q8 qb8 vdd 0 bh_cmp
+Xcmp9 vhold vr9 cmpclk q9 qb9 vdd 0 bh_cmp
+Xcmp10 vhold vr10 cmpclk q10 qb10 vdd 0 bh_cmp
+Xcmp11 vhold vr11 cmpclk q11 qb11 vdd 0 bh_cmp
+Xcmp12 vhold vr12 cmpclk q12 qb12 vdd 0 bh_cmp
+Xcmp13 vhold vr13 cmpclk q13 qb13 vdd 0 bh_cmp
+Xcmp14 vhold vr14 cmpclk q14 qb14 vdd 0 bh_cmp
+Xcmp15 vhold vr15 cmpclk q15 qb15 vdd 0 bh_cmp
+
+* Resolve the sub-millivolt figures: the default reltol of 1e-3 leaves about 1 mV of error on a
+* 1 V node.
+.option reltol=1e-5
+
+.control
+save v(vhold)
+
+* run without ripple, then 50 mV at 1 MHz and 10 MHz with phases 0, 90, 180 and 270 degrees at
+* the clock edge of sample 1 (140 ns); linearize puts every run on the same 0.1 ns grid. The
+* switch is open by 141 ns, so the 50 ns window starts there.
+alterparam ripple=0
+reset
+tran 0.1n 191n
+linearize v(vhold)
+let reference = v(vhold)
+set referenceplot = $curplot
+set suffix = .reference
+echo "hold: reference run done in plot $referenceplot"
+
+* The row takes the whole 50 ns. The settled figures leave out 150-155 ns, where the comparators'
+* decision kick on VHOLD is crossed at a supply-dependent instant.
+set worst1 = 0
+set worst10 = 0
+set settled1 = 0
+set settled10 = 0
+foreach frequency 1e6 1e7
+  foreach target 0 90 180 270
+    let start = $target - 360 * $frequency * 140e-9
+    let start = start - 360 * floor(start / 360)
+    set start = "$&start"
+    alterparam ripple=0.05
+    alterparam frequency=$frequency
+    alterparam phase=$start
+    reset
+    tran 0.1n 191n
+    linearize v(vhold)
+    let window = (time ge 141n) * (time le 191n)
+    let outside = window * ((time lt 150n) + (time gt 155n))
+    let difference = abs(v(vhold) - $referenceplot$suffix)
+    let shift = 1000 * vecmax(window * difference)
+    let settled = 1000 * vecmax(outside * difference)
+    echo "hold: $frequency Hz, phase $target: $&shift mV, $&settled mV outside the decision edge"
+    if $frequency eq 1e6
+      if shift gt $worst1
+        set worst1 = "$&shift"
+      end
+      if settled gt $settled1
+        set settled1 = "$&settled"
+      end
+    else
+      if shift gt $worst10
+        set worst10 = "$&shift"
+      end
+      if settled gt $settled10
+        set settled10 = "$&settled"
+      end
+    end
+  end
+end
+
+echo "ripple_shift_mv = $worst1"
+echo "ripple10_shift_mv = $worst10"
+echo "ripple_shift_settled_mv = $settled1"
+echo "ripple10_shift_settled_mv = $settled10"
+.endc
+.end
