@@ -10,15 +10,17 @@ class TimesError(ValueError):
 
 
 def run_seconds(run_folder):
-    """Seconds from writing a run's deck (run.sp) to the last write of its log (run.log)."""
+    """Seconds from a run's start (its *.log.cmd, the command line) to the last write of its log."""
     folder = Path(run_folder)
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise TimesError(f"{folder} has no run.sp and run.log")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    starts = sorted(folder.glob("*.log.cmd"))
+    if len(starts) != 1:
+        raise TimesError(f"{folder} holds {len(starts)} command files, not one")
+    log = starts[0].with_suffix("")
+    if not log.is_file():
+        raise TimesError(f"{folder} has no {log.name}")
+    seconds = log.stat().st_mtime - starts[0].stat().st_mtime
     if seconds < 0:
-        raise TimesError(f"{folder}: its log is older than its deck")
+        raise TimesError(f"{folder}: its log is older than its command")
     return seconds
 
 

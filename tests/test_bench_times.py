@@ -7,17 +7,22 @@ import pytest
 from bolsterhold.bench_times import TimesError, bench_times, report, run_seconds
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, name="run"):
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("deck\n")
-    (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    (folder / f"{name}.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / f"{name}.log").write_text("log\n")
+    os.utime(folder / f"{name}.log.cmd", (start, start))
+    os.utime(folder / f"{name}.log", (end, end))
 
 
 def test_a_run_lasts_from_deck_to_log(tmp_path):
     make_run(tmp_path / "run", 1000.0, 1042.5)
     assert run_seconds(tmp_path / "run") == pytest.approx(42.5)
+
+
+def test_a_command_bench_lasts_from_command_to_log(tmp_path):
+    make_run(tmp_path / "run", 1000.0, 1480.0, name="command")
+    assert run_seconds(tmp_path / "run") == pytest.approx(480.0)
 
 
 def test_a_log_older_than_its_deck_fails(tmp_path):
@@ -29,7 +34,15 @@ def test_a_log_older_than_its_deck_fails(tmp_path):
 def test_a_run_without_its_log_fails(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "run.sp").write_text("deck\n")
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    with pytest.raises(TimesError):
+        run_seconds(folder)
+
+
+def test_a_run_with_no_command_file_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text("log\n")
     with pytest.raises(TimesError):
         run_seconds(folder)
 

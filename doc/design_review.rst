@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The plan was reviewed before design work began, by reading alone, against the specification.
+Each finding below names its failing case, its severity, the fix that the design carries and
+the bench or run that covers it. A second reading added R11 and one case that restates it
+(C1). No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, VIN 0.9 V through 1 kOhm: the switch pedestal (2-3 mV) counted as settling and
+       start-up error at every sample.
+     - blocks a row
+     - Settling compares the held value after a 40 ns track with the held value after a long
+       track of the same input. Start-up compares sample 2 after VDD passes 90 % with sample 30.
+       The pedestal gets its own budget (5 mV, moving 0.5 mV over VIN 0.6-1.2 V).
+     - ``track`` bench (settle_error_mv and the pedestals), ``startup`` bench
+   * - R2
+     - ff_hot: the comparator kick on a floating VHOLD stays, while VR1 and VR15 recover
+       through one segment. T1 and T15 move 10-35 mV, so code 15 goes missing.
+     - risks rows
+     - Every tap is sampled onto its own Csum/15 capacitor, so both inputs see the same kick.
+       Trip points are found with INP floating on its share of Csum. The channel ramp runs
+       0.72-1.08 V.
+     - ``trip`` bench (t1_shift_mv, t15_shift_mv, end_shift_mv, row trip_end_shift at 5 mV),
+       ``channel`` (missing_codes at every corner)
+   * - R3
+     - tt: a noisy model against a noiseless transistor run differs by about 0.84 step rms,
+       so agreement fails two runs in three.
+     - risks a row
+     - The agreement runs the model without noise, with the same corner's trip points and
+       fine step.
+     - Not built yet: the model is pending, so the row model_agreement is pending.
+   * - R4
+     - ff_hot (cap low): a small MIM unit moves 23-28 % against 14 % for a large one, so the
+       fine span falls to 3.12 LSB and a bin can be left uncovered.
+     - risks rows
+     - Every MIM on VHOLD and every INN capacitor is the same drawn 1.27 x 1.27 um unit.
+     - ``plate`` bench at the four corners (fine_step_mv, fine_span_lsb)
+   * - R5
+     - ss_cold: a pfet_01v8 pull-up from 1.06 V has no overdrive, so a coarse plate takes
+       14 ns to over 1 us.
+     - risks rows
+     - pfet_01v8_lvt pull-ups with their n-well on VREFH.
+     - ``plate`` bench (plate_settle_mv at ss_cold), ``channel`` at ss_cold
+   * - R6
+     - ff_hot: the decision moves VHOLD by 15 Cgd VDD / Csum, so a ripple crest at the
+       decision shifts the held value 0.6-0.9 mV.
+     - risks a row
+     - The hold bench clocks the comparators and runs a free-running ripple at four phases.
+     - ``hold`` bench (ripple_shift_mv, ripple10_shift_mv)
+   * - R7
+     - ff_hot, VIN 1.2 V: a bootstrapped gate sits 2.96 V above a bulk at VSS, so no rule on
+       any two terminals can hold.
+     - minor
+     - Per device \|VGS\|, \|VGD\|, \|VDS\| at most 1.98 V and VBS at least -1.95 V, for VIN
+       from 0 to VDD.
+     - ``track`` bench (stress_max_v, vbs_min_v at VIN 0, 1.2 and 1.8 V)
+   * - R8
+     - The whole sign-off run came to about 220 core-minutes before the build.
+     - risks CI
+     - Budget of 200 core-minutes; the 15 trip points are searched together in 11 steps.
+     - Bench times printed by ``make test`` after every sign-off run
+   * - R9
+     - ss_cold: 70.5 ns from the clock edge to a valid CODE against 65 ns in the timing table.
+     - minor
+     - CODE valid by 80 ns, sampled at 95 ns.
+     - ``enc`` bench (delay_ns), ``channel`` at ss_cold
+   * - R10
+     - 64 ramp samples, one track and 64 steps make 129 cycles.
+     - minor
+     - 63 ramp samples, one track and 64 steps make 128.
+     - ``channel`` (cycles)
+   * - R11
+     - ff_hot at 1.98 V and ss_cold at 1.62 V: NMOS-only tap switches must be wide, put about
+       4 fC on an INN capacitor and lower every trip by up to 17 mV, so T1 falls below the
+       start of row 0.
+     - blocks a row
+     - bh_ladder takes VDD and makes the inverted TS itself, so every tap switch is
+       complementary and small. The INN pedestal stays within 3 mV of VHOLD's.
+     - ``track`` bench (inn_pedestal_diff_mv), ``channel`` (position of T1 in row 0)
+   * - C1
+     - The same case as R11, found again: the tap pedestal pushes T1 below the wobble's start
+       at 1.98 V, K_1 = 0 and FAIL keeps the nominal table.
+     - blocks a row
+     - Already handled by the fix of R11.
+     - As for R11

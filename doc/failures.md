@@ -14,3 +14,60 @@ capacitors. With 2 kOhm segments the string's slowest mode was about 11 ns, too 
 11 uW from the references), which brings the slowest mode near 3 ns. The trip bench now reads
 the second of two samples so that a tap that has not recovered from a decision shows in the
 trip points. The rerun at tt gave bins of 19.1 to 19.7 mV and an end shift of 3.2 mV.
+
+## Comparator offset of the first cut
+
+The first bh_cmp (lvt pair 4/3 um, latch 1/0.3 um) gave an offset sigma of 6.9 mV over 40
+samples at tt (bench/offset.sp). The long pair ran in strong inversion with little gain ahead of
+the latch, so latch mismatch dominated. A larger latch alone gave 5.8 mV and a longer pair
+5.4 mV. A wide pair (W/L 8) with a current-limiting tail brought it to 2.2-2.7 mV.
+
+## Tail limiting cost speed at ss_cold
+
+A tail of W/L 0.1 took 36 ns to decide 1 mV at ss_cold and W/L 1 took 5.8 ns, while a plain
+switch tail gave 3.0 mV of offset at tt. A tail of W/L 2 decides in 4.7 ns (bench/cmp_speed.sp).
+
+## Comparator hysteresis from the NAND load
+
+The NAND inputs loaded OUTP and OUTN according to the previous decision, which gave 1.4 mV of
+hysteresis at ss_cold. Two minimum inverters between the latch and the NAND gate now start every
+decision in the same state. Hysteresis fell to 0.015 mV and, because the offset search
+alternates decisions, the offset sigma fell to 1.5-1.6 mV.
+
+## Bootstrap switch that never opened at high VIN
+
+The first bh_bootsw discharged its gate through an NMOS whose gate could only reach VDD, so the
+switch stayed on above about VDD - Vth. The pedestal was -9.6 mV at 0.6 V and -39 mV at 1.2 V
+(bench/track.sp). The gate and its PMOS now form a cross-coupled latch between BOTTOM and
+BOOST, flipped on both edges by a 53 fF kick capacitor from the inverted track clock. A 31 fF
+kick against 1 um keepers never flipped it and left the held value 250 mV low.
+
+## Bootstrap bottom plate released too early
+
+At turn-off the bottom plate was released before the gate had fallen, so PGATE reached 2.6 V
+above BOTTOM and VIN was dragged. An asymmetric delay on the bottom-plate pull-down fixed it,
+and MIM loads on the delay nodes cut the worst device voltage at tt from 2.46 to 2.28 V. The
+device stress rule of 1.98 V is still missed (see signoff/pending).
+
+## Pedestal pushed the INN pedestal difference past 3 mV
+
+A switch pedestal of -2.2 mV gave an INN pedestal difference of 3.7 mV at ff_hot. One hold
+unit from the inverted track clock to VHOLD returns about 2 mV of channel charge, and the
+difference is now 1.8 mV at ff_hot.
+
+## Fine span short at tt
+
+With Ch of 470 units the fine span was 3.56 LSB at tt, because about 90 units of parasitic
+capacitance (switch, wire, comparator inputs) sit on VHOLD. Ch was cut to 307 units as the
+comparator input grew. Any change of the comparator input capacitance moves the span again.
+
+## Solver tolerance hid sub-millivolt figures
+
+At ngspice's default reltol of 1e-3 the plate bench showed a false 1.7 mV step error, because
+the solver leaves about 1 mV of error on a 1 V node. The front-end benches set reltol=1e-5.
+
+## Sequencer clocked twice across d_cosim
+
+An input bridge with separate low and high thresholds passed an unknown on the clock bit for
+about 140 ps at each edge, and Verilog took 0 to x and x to 1 as two rising edges. Both
+thresholds now sit at VDD/2.
