@@ -24,8 +24,8 @@ Xtrkinv ts 0 0 vdd vdd tsb sky130_fd_sc_hd__inv_1
 Vcmp cmp_src 0 pulse(0 {vdd} 50n 200p 200p 45n 100n)
 Rcmp cmp_src cmp_in 50
 Xcmpbuf cmp_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-Cclk clk 0 240f
-* estimate: the other 14 comparator clock inputs (about 15 fF each with two MIM units) and 30 fF of spine
+Cclk clk 0 90f
+* estimate: the other 14 comparator clock inputs (about 4 fF each) and 30 fF of spine
 
 * INP source, vfirst from the threshold in the first sample and vsecond in the second
 Vinp inp_src 0 pwl(0 {vrefl + 0.02 + (vthr + vfirst)*1e-3} 90n {vrefl + 0.02 + (vthr + vfirst)*1e-3}

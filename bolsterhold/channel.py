@@ -1,10 +1,12 @@
 """Whole channel with bh_seq in d_cosim."""
 
 import argparse
+import fcntl
 import math
 import os
 import shutil
 import subprocess
+import tempfile
 import sys
 import time
 from pathlib import Path
@@ -349,7 +351,12 @@ def read_trips(text, bins):
 
 # ---- running ngspice -----------------------------------------------------------------------
 
-def run_ngspice(deck, folder, name, shown):
+COSIM_LOCK = Path(tempfile.gettempdir()) / "bolsterhold-dcosim.lock"
+COSIM_STARTED = "Initial Transient Solution"
+COSIM_BROKEN = "mismatched xspice/co-simulator"
+
+
+def run_ngspice(deck, folder, name, shown, cosim=False):
     """Run one deck in folder, echo the lines that start with shown, and return its log."""
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -359,18 +366,33 @@ def run_ngspice(deck, folder, name, shown):
     command = ["ngspice", "-b", deck_path.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL"] + command
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith(shown):
-                print(line.rstrip(), flush=True)
-        status = process.wait()
+
+    # Start one d_cosim run at a time on this machine: two Icarus shims that loaded in the same
+    # second came up with no ports and left the sequencer dead for the whole run.
+    lock = open(COSIM_LOCK, "w") if cosim else None
+    if lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+    try:
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)
+            for line in process.stdout:
+                log.write(line)
+                if lock and COSIM_STARTED in line:
+                    lock.close()
+                    lock = None
+                if line.startswith(shown):
+                    print(line.rstrip(), flush=True)
+            status = process.wait()
+    finally:
+        if lock:
+            lock.close()
+
     text = log_path.read_text()
     errors = [line.strip() for line in text.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "timestep too small" in line.lower()]
+              or "simulation(s) aborted" in line or "timestep too small" in line.lower()
+              or COSIM_BROKEN in line.lower()]
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit status {status}"
         raise ChannelError(f"{name} simulation failed ({detail}); see {log_path}")
@@ -398,7 +420,7 @@ def run(folder, includes, vdd, row):
 
     # Simulate the 128 cycles
     say(f"simulating {CYCLES} cycles of {PERIOD_NS} ns, ramp then row at coarse level {row}")
-    run_ngspice(channel_deck(includes, vvp, row), folder, "channel", ("channel:",))
+    run_ngspice(channel_deck(includes, vvp, row), folder, "channel", ("channel:",), cosim=True)
     say(f"transient took {time.monotonic() - started:.0f} s")
     table = folder / "channel.txt"
     if not table.exists():

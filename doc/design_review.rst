@@ -87,6 +87,19 @@ the bench or run that covers it. A second reading added R11 and one case that re
      - bh_ladder takes VDD and makes the inverted TS itself, so every tap switch is
        complementary and small. The INN pedestal stays within 3 mV of VHOLD's.
      - ``track`` bench (inn_pedestal_diff_mv), ``channel`` (position of T1 in row 0)
+   * - R12
+     - tt, whole channel, staircase input: with a StrongARM pair straight on the shared
+       VHOLD, each comparator whose INP side wins pulls more charge from VHOLD than one at
+       balance. 2 ns into the decision VHOLD dipped 72 mV at 0.75 V and 160 mV at 1.05 V,
+       against about 96 mV on INN 8 at its balance, so the flash bins came out 10-25 % wide
+       against the per-comparator trip bench and code 15 went missing.
+     - blocks rows
+     - Found in simulation after the first circuit, and reviewed as an architecture change.
+       Each comparator now has a static preamplifier (lvt pair with cascodes, triode PMOS
+       loads, its own bias), so its input devices never change state in a decision. The
+       decision moves VHOLD by 1.3 mV at most.
+     - ``flash_kick`` bench (kick_max_mv, kick_spread_mv, code_errors), ``channel``
+       (width_error_lsb against ``trip``), ``hold`` bench
    * - C1
      - The same case as R11, found again: the tap pedestal pushes T1 below the wobble's start
        at 1.98 V, K_1 = 0 and FAIL keeps the nominal table.

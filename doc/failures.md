@@ -71,3 +71,31 @@ the solver leaves about 1 mV of error on a 1 V node. The front-end benches set r
 An input bridge with separate low and high thresholds passed an unknown on the clock bit for
 about 140 ps at each edge, and Verilog took 0 to x and x to 1 as two rising edges. Both
 thresholds now sit at VDD/2.
+
+## Decision kick on the shared hold node
+
+With the StrongARM input pair straight on VHOLD (lvt 14/1.8 um), the whole channel at tt lost
+code 15 on the 0.72-1.08 V ramp and its bins came out about 12 % wider than the trip bench's.
+A staircase run showed why: a comparator whose INP side wins pulls its winning drain to 0 V
+first and drives its input device into triode, so it takes more charge from VHOLD than one at
+balance. The dip of VHOLD 2 ns into the decision grew from 72 mV at 0.75 V to 160 mV at 1.05 V,
+while INN 8 dipped about 96 mV at its own balance. The same 130 mV edge, moving with VDD, gave
+a hold_ripple figure of 9.5 mV. Each comparator now has a static preamplifier whose input
+devices never change state, and the decision moves VHOLD by 1.3 mV at most (bench/flash_kick.sp).
+
+## Preamplifier trials
+
+Diode and cross-coupled PMOS loads gave a 15-22 ns preamplifier and up to 3.9 mV of hysteresis
+at ss_cold. Small lvt loads gave an offset sigma of 6.5 mV at tt. Triode PMOS loads with the
+gate at VSS keep their threshold mismatch small at the input (2.3 mV at tt). A cascode-bias
+diode of 0.42/1 um left the input devices 40-50 mV of VDS, and 0.42/8 um cures it. A regular-VT
+latch pair on the 0.84 V preamplifier output took 4.3 ns at ss_cold, so the latch pair is lvt.
+A 40 um PMOS for the bias has no model bin, so the bias uses stacks of 8 um devices.
+
+## Cascode gate lagged the input
+
+Fed only by 0.15 uA, the cascode gate VB took hundreds of ns to follow a large step of the
+input. The input drains moved with it and their Cgd dragged VHOLD by 7.7 mV over 400 ns in
+the plate bench. VB is now coupled to TAIL by 16 drawn units and fed by about 0.4 uA, which
+cut the drift to 0.8 mV over the same run. The track bench still settles 1.7 mV short at tt
+(see signoff/pending).
