@@ -1,0 +1,116 @@
+# bolsterhold
+
+bolsterhold is a 4-bit, 10 MS/s windowed error ADC for the voltage loop of a digitally
+controlled buck converter, built in SKY130 at 1.8 V. It converts a 320 mV window centred on
+0.9 V (VREFL 0.74 V to VREFH 1.06 V, 1 LSB = 20 mV) into a code and an error value.
+
+A bootstrapped track-and-hold feeds fifteen StrongARM comparators, each against its own sampled
+tap of a res_high_po ladder. The hold node also carries a coarse and a fine capacitor injection
+array. At start-up the channel holds 0.74 V and steps the fine array through 64 positions at
+each of 16 coarse levels, which moves the held value across the flash. The position at which
+each code changes gives every bin width in fine steps, so the channel measures its own
+transition levels (wobbling, after Jin, Haggag, Geiger and Chen, "Testing of Precision DAC
+Using Low-Resolution ADC With Wobbling", section III). It then reports each code as a corrected
+error value.
+
+```
+ VIN --1k--[bh_bootsw]--+-- VHOLD -----------------> INP [bh_cmp] x15 --Q1..Q15--> [bh_enc] --B0..B3-->
+              ^ TRK     |                               INN                         ones counter     |
+ CK_TRK --AND-+     [bh_hold] Ch, coarse C0..C3,         ^                                           |
+ trk_en --/          fine F0..F5, plates to         [bh_ladder] 16 x res_high_po, taps sampled       |
+                     VSS or VREFH                    onto Csum/15 while CK_TRK is high               |
+                                                     CK_CMP --> all 15 comparators                   |
+ bh_seq (clock: CK_CMP inverted) --> trk_en, C0..C3, F0..F5                 <-------- CODE ----------+
+                                 --> ERR, OVR, BUSY, DONE, FAIL
+```
+
+## Blocks
+
+| cell | ports | function |
+|---|---|---|
+| bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (20/0.15 um) with an 18 x 18 um MIM boost capacitor |
+| bh_hold | VHOLD C0..C3 F0..F5 VREFH VDD VSS | hold capacitor of 136 drawn units, fine bits of 1-32 units and coarse bits of 21-168 units, every MIM one 1.27 x 1.27 um unit; plates driven to VSS or VREFH (lvt pull-ups on an n-well at VREFH) |
+| bh_ladder | VREFH VREFL TS VR1..VR15 VDD VSS | 16 res_high_po segments of about 580 Ohm; tap j sampled onto its own Csum/15 capacitor through a complementary switch while TS is high |
+| bh_cmp | INP INN CLK Q QB VDD VSS | static preamplifier (lvt 14/1.8 um pair, cascodes, triode PMOS loads, its own bias) driving a StrongARM latch and a NAND SR latch |
+| bh_enc | T1..T15 B0..B3 VDD VSS | ones counter of 11 mirror full adders |
+| bh_channel | see ip/bh_channel.sp | the top: the five leaves and the kit-cell glue (TRK gating, buffers after the bridges, the inverter that clocks bh_seq) |
+
+bh_seq (rtl/bh_seq.sv) registers CODE on the falling edge of CK_CMP and moves trk_en, C and F
+there, so they are stable before CK_TRK rises. It has three modes: CONVERT (track every sample,
+plates at VSS, ERR and OVR for each code), ROW (one track at a coarse level, then 64 holds with
+F = 0..63) and CALIBRATE (16 such rows). The estimation of the table from the rows is modelled
+bit-exact in bolsterhold/estimate.py. In bh_seq the error value still uses the nominal table.
+
+## Timing of one sample (100 ns)
+
+| t (ns) | event |
+|---|---|
+| 0-40 | CK_TRK high: VHOLD tracks when trk_en is set, the taps are sampled onto their capacitors |
+| 40 | CK_TRK falls: the switch opens and both comparator inputs hold |
+| 50 | CK_CMP rises: the 15 comparators decide |
+| by 80 | CODE valid |
+| 95 | CK_CMP falls: bh_seq registers CODE and moves trk_en, C and F |
+
+## Results
+
+Every figure below comes from the schematic (hand-written SPICE with estimated wire loads,
+no layout yet), simulated in ngspice 45 through `signoff run signoff/bolsterhold.toml` on
+2026-12-22 on the design as committed with this README (run folder build/signoff/bolsterhold,
+its table in spec/table.md). The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every landing and
+prints the same table, so CI's log is the record for a later commit.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| offset_sigma (40 samples a corner) | <= 3.5 mV | 3.62 mV | ff_hot (2.42 at tt) | open |
+| track_settle | <= 0.5 mV | 2.74 mV | ss_cold (0.58 at best) | open |
+| hold_ripple, 1 MHz | <= 0.5 mV | 2.77 mV | ss_cold (0.39 at best) | open |
+| startup | <= 0.5 mV | 8.79 mV | ss_hot (0.34 at best) | open |
+| power at 10 MS/s | <= 300 uW | 145 uW | tt | met |
+| missing_codes, ramp 0.72-1.08 V | 0 | 0 | every corner | met |
+| nonmonotonic | 0 | 0 | every corner | met |
+| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.05 LSB | ss_cold (0.016 at ss_hot); tt in CI's run | see CI |
+| model_agreement, cal_error | | | | the model is not built yet |
+
+The project's own rows from the same run: the trip shift of comparators 1 and 15 against the
+middle ones is at most 1.0 mV (limit 5), the fine span at least 3.71 LSB (limit 3.6), the INN
+pedestal difference at most 1.7 mV (limit 3), the encoder makes no code or bubble error and
+settles in 2 ns, and a 1 mV decision takes at most 2.7 ns (ss_cold). The decision moves VHOLD
+by 1.0 mV at tt and 3.5 mV at ss_hot (limit 2, open). The bootstrap device stress (2.31 V
+against 1.98 V), its VBS and its pedestal spread are open. signoff/pending lists every open row
+with its best figure and reason.
+
+The whole run took 213 core-minutes (33 minutes on 7 cores), more than the plan's 200. The
+channel (3,519 core-seconds over four corners), the flash kick staircase (1,837), the hold
+bench (1,310) and the start-up bench (1,462) are the largest. `make test` prints these times
+after every run.
+
+## Using the channel
+
+| command | what it does |
+|---|---|
+| `make test` | the unit tests, the sequencer testbench, then `signoff run` on every configuration in signoff/, the bench times and the pending list |
+| `make channel CORNER=ss VDD=1.62 TEMP=125` | the whole channel for 128 cycles in ngspice with bh_seq in d_cosim (Icarus), printing every code and the wobble row's widths |
+| `make cosim` | compiles bh_seq and its d_cosim wrapper for Icarus |
+| `signoff sim signoff/bolsterhold.toml BENCH --corner tt` | one bench at one corner while you design |
+
+`make channel` takes the process corner (tt, ss, ff, sf, fs), the supply in volts and the
+temperature in degrees Celsius. An unknown corner or a value that is not a number is refused
+before anything runs. A supply outside 1.62-1.98 V or a temperature outside -40 to 125 C runs
+with a warning. ROW=N moves the wobble row to coarse level N.
+
+The tools this project needs are ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
+the SKY130 PDK under PDK_ROOT and the sign-off command `signoff`. `signoff` judges every figure
+against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
+
+## Files
+
+| path | contents |
+|---|---|
+| ip/ | the five leaves (bh_bootsw, bh_hold, bh_ladder, bh_cmp, bh_enc) and the top bh_channel, hand-written SPICE |
+| rtl/ | bh_seq and its d_cosim wrapper |
+| bench/ | one ngspice deck for each bench |
+| bolsterhold/ | the estimation reference, the channel command and the measurement code |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | the design review table and the design failures |
