@@ -99,3 +99,18 @@ input. The input drains moved with it and their Cgd dragged VHOLD by 7.7 mV over
 the plate bench. VB is now coupled to TAIL by 16 drawn units and fed by about 0.4 uA, which
 cut the drift to 0.8 mV over the same run. The track bench still settles 1.7 mV short at tt
 (see signoff/pending).
+
+## Cascode bias starved the input pair
+
+Feeding VB from one long PMOS (about 1 uA) settled the track bench to 0.19 mV at tt, but the
+diode current returns through TAIL and left the input pair about 0.4 uA of its 1.4 uA tail.
+The offset sigma rose to 7.2 mV at tt. Widening the tail mirror to make up for it pushed the
+input devices out of saturation (offset search broken, settling 17 mV). Three devices in series
+(about 0.4 uA) with the VB-to-TAIL coupling are the compromise, at 2.9 mV and 1.7 mV at tt.
+
+## Two d_cosim runs started together
+
+Two channel runs that started in the same second both logged "mismatched XSPICE/co-simulator
+input counts: 13/0", and each ran 128 cycles with a dead sequencer (every code 0). channel.py
+now starts one d_cosim run at a time, using a lock file that it releases at the first
+transient solution. It also fails any run whose log carries that warning.
