@@ -54,9 +54,9 @@ bit-exact in bolsterhold/estimate.py. In bh_seq the error value still uses the n
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads,
-no layout yet), simulated in ngspice 45 through `signoff run signoff/bolsterhold.toml` on
-2026-12-22 on the design as committed with this README (run folder build/signoff/bolsterhold,
-its table in spec/table.md). The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+no layout yet), simulated in ngspice 45 by `bash .ci/run` (which calls `signoff run signoff/bolsterhold.toml`)
+on a fresh clone of the design as committed with this README, on 2026-12-22 (run folder
+build/signoff/bolsterhold, its table in spec/table.md). The verdict was SIGNOFF OPEN. The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every landing and
 prints the same table, so CI's log is the record for a later commit.
 
@@ -69,7 +69,7 @@ prints the same table, so CI's log is the record for a later commit.
 | power at 10 MS/s | <= 300 uW | 145 uW | tt | met |
 | missing_codes, ramp 0.72-1.08 V | 0 | 0 | every corner | met |
 | nonmonotonic | 0 | 0 | every corner | met |
-| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.05 LSB | ss_cold (0.016 at ss_hot); tt in CI's run | see CI |
+| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.042 LSB | tt (0.051 at ss_cold, 0.016 at ss_hot, outside the row) | met |
 | model_agreement, cal_error | | | | the model is not built yet |
 
 The project's own rows from the same run: the trip shift of comparators 1 and 15 against the
@@ -80,7 +80,7 @@ by 1.0 mV at tt and 3.5 mV at ss_hot (limit 2, open). The bootstrap device stres
 against 1.98 V), its VBS and its pedestal spread are open. signoff/pending lists every open row
 with its best figure and reason.
 
-The whole run took 213 core-minutes (33 minutes on 7 cores), more than the plan's 200. The
+The whole sign-off run took 210 core-minutes (about 30 minutes on 8 cores), more than the plan's 200. The
 channel (3,519 core-seconds over four corners), the flash kick staircase (1,837), the hold
 bench (1,310) and the start-up bench (1,462) are the largest. `make test` prints these times
 after every run.
