@@ -69,7 +69,7 @@ prints the same table, so CI's log is the record for a later commit.
 | power at 10 MS/s | <= 300 uW | 145 uW | tt | met |
 | missing_codes, ramp 0.72-1.08 V | 0 | 0 | every corner | met |
 | nonmonotonic | 0 | 0 | every corner | met |
-| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.042 LSB | tt (0.051 at ss_cold, 0.016 at ss_hot, outside the row) | met |
+| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.042 LSB | tt (ungated corners: 0.051 at ss_cold, 0.016 at ss_hot) | met |
 | model_agreement, cal_error | | | | the model is not built yet |
 
 The project's own rows from the same run: the trip shift of comparators 1 and 15 against the
