@@ -7,17 +7,18 @@
 
 * clock buffers
 * clkbuf_4 drives the 15 comparator clocks and the ladder's tap switches
-XCKCMP CK_CMP VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__clkbuf_4
-XCKTRK CK_TRK VSS VSS VDD VDD TAPCLK sky130_fd_sc_hd__clkbuf_4
+XCKCMP CK_CMP VSS VSS VDD VDD CMPCLK sky130_fd_sc_hd__clkbuf_4 $ drive: 15 comparator clocks and the spine, edges under 0.5 ns
+XCKTRK CK_TRK VSS VSS VDD VDD TAPCLK sky130_fd_sc_hd__clkbuf_4 $ drive: 15 tap switches and the ladder's inverter
 CCMPCLK CMPCLK VSS 30f
 * wire estimate: clock spine along 15 comparators, about 300 um of met1/met2
 CTAPCLK TAPCLK VSS 30f
 * wire estimate: tap switch clock along the ladder, about 300 um
 
 * track gating
-XTRK CK_TRK TRK_EN VSS VSS VDD VDD TRK sky130_fd_sc_hd__and2_1
+XTRK CK_TRK TRK_EN VSS VSS VDD VDD TRK sky130_fd_sc_hd__and2_1 $ load: one bootstrap input, the smallest and2
 
 * plate bits after the bridges
+* buf_2 turns a bridge edge into a clean plate-driver input, the same cell for every bit
 XBC0 C0 VSS VSS VDD VDD PC0 sky130_fd_sc_hd__buf_2
 XBC1 C1 VSS VSS VDD VDD PC1 sky130_fd_sc_hd__buf_2
 XBC2 C2 VSS VSS VDD VDD PC2 sky130_fd_sc_hd__buf_2
@@ -58,12 +59,13 @@ XCMP15 VHOLD VR15 CMPCLK Q15 QB15 VDD VSS bh_cmp
 XENC Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 E0 E1 E2 E3 VDD VSS bh_enc
 
 * code buffers before the bridges
+* buf_1 keeps the bridge and the sequencer load off the encoder's output stage
 XBB0 E0 VSS VSS VDD VDD B0 sky130_fd_sc_hd__buf_1
 XBB1 E1 VSS VSS VDD VDD B1 sky130_fd_sc_hd__buf_1
 XBB2 E2 VSS VSS VDD VDD B2 sky130_fd_sc_hd__buf_1
 XBB3 E3 VSS VSS VDD VDD B3 sky130_fd_sc_hd__buf_1
 
 * sequencer clock
-XCKSEQ CK_CMP VSS VSS VDD VDD CK_SEQ sky130_fd_sc_hd__inv_2
+XCKSEQ CK_CMP VSS VSS VDD VDD CK_SEQ sky130_fd_sc_hd__inv_2 $ drive: the sequencer's clock tree input and bridge
 
 .ends bh_channel

@@ -37,7 +37,7 @@ XMRC3 VB VSS C2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 * current, VB lagged a large input step by hundreds of ns, the input drains moved and their Cgd
 * dragged the held value by millivolts.
 XCVB1 VB TAIL sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
-* bootstrap: 16 drawn units, about 60 fF against about 40 fF on VB
+* bootstrap: 16 drawn units (XCVB1 to XCVB16), about 60 fF against about 40 fF on VB
 XCVB2 VB TAIL sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
 XCVB3 VB TAIL sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
 XCVB4 VB TAIL sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
