@@ -5,7 +5,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 ROW ?= 0
-CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit logic-sim signoff channel cosim clean
 

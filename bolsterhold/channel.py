@@ -1,12 +1,10 @@
 """Whole channel with bh_seq in d_cosim."""
 
 import argparse
-import fcntl
 import math
 import os
 import shutil
 import subprocess
-import tempfile
 import sys
 import time
 from pathlib import Path
@@ -75,7 +73,11 @@ def input_pwl(levels, edge_ns=1.0):
 
 
 def channel_deck(includes, vvp, row):
-    """The 128-cycle deck; includes are the header and netlist files, in order."""
+    """The 128-cycle deck; includes are the header and netlist files, in order, and vvp is the
+    compiled sequencer relative to the run folder."""
+    if vvp.is_absolute() or str(vvp) != str(vvp).lower():
+        raise ChannelError(f"the d_cosim file {vvp} must be relative to the run folder and in "
+                           "lower case, because ngspice lower-cases it")
     row_start_ns = (RAMP_SAMPLES - 1) * PERIOD_NS + 20
     stop_ns = CYCLES * PERIOD_NS
     chunk_ns = stop_ns // PROGRESS_CHUNKS
@@ -351,12 +353,10 @@ def read_trips(text, bins):
 
 # ---- running ngspice -----------------------------------------------------------------------
 
-COSIM_LOCK = Path(tempfile.gettempdir()) / "bolsterhold-dcosim.lock"
-COSIM_STARTED = "Initial Transient Solution"
-COSIM_BROKEN = "mismatched xspice/co-simulator"
+COSIM_BROKEN = ("mismatched xspice/co-simulator", "unable to open input file")
 
 
-def run_ngspice(deck, folder, name, shown, cosim=False):
+def run_ngspice(deck, folder, name, shown):
     """Run one deck in folder, echo the lines that start with shown, and return its log."""
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -367,48 +367,43 @@ def run_ngspice(deck, folder, name, shown, cosim=False):
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL"] + command
 
-    # Start one d_cosim run at a time on this machine: two Icarus shims that loaded in the same
-    # second came up with no ports and left the sequencer dead for the whole run.
-    lock = open(COSIM_LOCK, "w") if cosim else None
-    if lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-    try:
-        with open(log_path, "w") as log:
-            process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True)
-            for line in process.stdout:
-                log.write(line)
-                if lock and COSIM_STARTED in line:
-                    lock.close()
-                    lock = None
-                if line.startswith(shown):
-                    print(line.rstrip(), flush=True)
-            status = process.wait()
-    finally:
-        if lock:
-            lock.close()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            if line.startswith(shown):
+                print(line.rstrip(), flush=True)
+        status = process.wait()
 
     text = log_path.read_text()
     errors = [line.strip() for line in text.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal"))
               or "simulation(s) aborted" in line or "timestep too small" in line.lower()
-              or COSIM_BROKEN in line.lower()]
+              or any(broken in line.lower() for broken in COSIM_BROKEN)]
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit status {status}"
         raise ChannelError(f"{name} simulation failed ({detail}); see {log_path}")
     return text
 
 
+# ngspice lower-cases the whole netlist, d_cosim's file path included, so the compiled sequencer
+# is named relative to the run folder, in which ngspice runs, and in lower case.
+COSIM_FILE = Path("cosim") / "bh_seq_cosim.vvp"
+
+
 def build_cosim(folder):
-    """Compile bh_seq for d_cosim into folder; the script stops when a tool is missing."""
-    out = folder / "cosim"
-    result = subprocess.run(["sh", str(ROOT / "scripts" / "build_cosim.sh"), str(out)],
+    """Compile bh_seq for d_cosim into folder and return its path relative to folder."""
+    result = subprocess.run(["sh", str(ROOT / "scripts" / "build_cosim.sh"),
+                             str(folder / COSIM_FILE.parent)],
                             cwd=ROOT, capture_output=True, text=True)
     for line in (result.stdout + result.stderr).splitlines():
         print(line, flush=True)
     if result.returncode != 0:
         raise ChannelError("the d_cosim build failed")
-    return out / "bh_seq_cosim.vvp"
+    if not (folder / COSIM_FILE).exists():
+        raise ChannelError(f"the d_cosim build wrote no {folder / COSIM_FILE}")
+    return COSIM_FILE
 
 
 # ---- the command ---------------------------------------------------------------------------
@@ -420,7 +415,7 @@ def run(folder, includes, vdd, row):
 
     # Simulate the 128 cycles
     say(f"simulating {CYCLES} cycles of {PERIOD_NS} ns, ramp then row at coarse level {row}")
-    run_ngspice(channel_deck(includes, vvp, row), folder, "channel", ("channel:",), cosim=True)
+    run_ngspice(channel_deck(includes, vvp, row), folder, "channel", ("channel:",))
     say(f"transient took {time.monotonic() - started:.0f} s")
     table = folder / "channel.txt"
     if not table.exists():
@@ -512,7 +507,7 @@ def main(argv=None):
         else:
             vdd, temp, row = plain_setup(arguments)
             folder = Path(arguments.out or ROOT / "build" / "channel"
-                          / f"{arguments.corner}_{vdd:g}V_{temp:g}C").resolve()
+                          / f"{arguments.corner}_{vdd:g}V_{temp:g}C_row{row}").resolve()
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "header.spice"
             header.write_text(plain_header(arguments.corner, vdd, temp))

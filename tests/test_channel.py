@@ -1,6 +1,5 @@
 """Tests of the channel command's stimulus and measurements."""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -50,12 +49,12 @@ def test_the_input_moves_after_the_previous_switch_opens():
 
 def test_the_deck_includes_the_netlists_and_selects_the_row():
     deck = channel.channel_deck([Path("/h/header.spice"), Path("/h/cells.spice")],
-                                Path("/h/seq.vvp"), 5)
+                                channel.COSIM_FILE, 5)
     lines = deck.splitlines()
     assert lines[0].startswith("bolsterhold channel")
     assert lines[1:4] == [".include /h/header.spice", ".include /h/cells.spice",
                           f".include {channel.ROOT / 'ip' / 'bh_channel.sp'}"]
-    assert 'simulation="ivlng" sim_args=["/h/seq.vvp"]' in deck
+    assert 'simulation="ivlng" sim_args=["cosim/bh_seq_cosim.vvp"]' in deck
     # row 5 is 0101, highest bit first
     assert "mode_src start_src 0 row_one 0 row_one b3 b2 b1 b0]" in deck
     assert "tran 1n 12800n" in deck
@@ -246,7 +245,6 @@ def test_the_plain_header_follows_the_process():
     assert "sky130_fd_sc_hd.spice" in header
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_made_up_trip_bench_runs_and_a_broken_one_fails(tmp_path):
     includes = [CASES / "trip_header.spice"]
     deck = channel.trip_deck((CASES / "trip_made_up.sp").read_text(), includes)
@@ -259,3 +257,45 @@ def test_a_made_up_trip_bench_runs_and_a_broken_one_fails(tmp_path):
     deck = channel.trip_deck((CASES / "trip_broken.sp").read_text(), includes)
     with pytest.raises(channel.ChannelError):
         channel.run_ngspice(deck, tmp_path, "broken", ("trip:",))
+
+
+# ---- d_cosim path --------------------------------------------------------------------------
+
+def test_the_deck_refuses_a_sequencer_path_that_ngspice_would_lower_case():
+    includes = [Path("/h/header.spice")]
+    for vvp in (Path("/Run_TT/cosim/bh_seq_cosim.vvp"), Path("/h/seq.vvp"),
+                Path("Cosim/bh_seq_cosim.vvp")):
+        with pytest.raises(channel.ChannelError):
+            channel.channel_deck(includes, vvp, 0)
+
+
+def test_the_deck_for_a_mixed_case_folder_names_its_sequencer_in_lower_case(tmp_path):
+    folder = tmp_path / "Run_TT_1.8V_27C_row0"
+    folder.mkdir()
+    vvp = channel.build_cosim(folder)
+    deck = channel.channel_deck([folder / "Header.spice"], vvp, 0)
+    named = deck.split('sim_args=["')[1].split('"]')[0]
+    assert named == named.lower()
+    assert not Path(named).is_absolute()
+    assert (folder / named).is_file()
+
+
+def sequencer_deck(path):
+    return (CASES / "sequencer_alone.sp").read_text().replace("SEQUENCER_FILE", path)
+
+
+def test_the_sequencer_runs_in_a_mixed_case_folder(tmp_path):
+    folder = tmp_path / "Run_SS_1.62V_125C_row15"
+    folder.mkdir()
+    vvp = channel.build_cosim(folder)
+    log = channel.run_ngspice(sequencer_deck(str(vvp)), folder, "sequencer", ("sequencer:",))
+    assert "sequencer: trk_high = 1.8" in log
+
+
+def test_an_absolute_mixed_case_sequencer_path_fails_the_run(tmp_path):
+    folder = tmp_path / "Run_TT"
+    folder.mkdir()
+    vvp = channel.build_cosim(folder)
+    with pytest.raises(channel.ChannelError):
+        channel.run_ngspice(sequencer_deck(str(folder / vvp)), folder, "sequencer",
+                            ("sequencer:",))

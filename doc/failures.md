@@ -108,9 +108,15 @@ The offset sigma rose to 7.2 mV at tt. Widening the tail mirror to make up for i
 input devices out of saturation (offset search broken, settling 17 mV). Three devices in series
 (about 0.4 uA) with the VB-to-TAIL coupling are the compromise, at 2.9 mV and 1.7 mV at tt.
 
-## Two d_cosim runs started together
+## Sequencer dead in a folder with capitals
 
-Two channel runs that started in the same second both logged "mismatched XSPICE/co-simulator
-input counts: 13/0", and each ran 128 cycles with a dead sequencer (every code 0). channel.py
-now starts one d_cosim run at a time, using a lock file that it releases at the first
-transient solution. It also fails any run whose log carries that warning.
+Channel runs logged "mismatched XSPICE/co-simulator input counts: 13/0" and ran 128 cycles with a
+dead sequencer (every code 0). This was first taken for a race between two d_cosim runs started
+in the same second, and a lock file let one start at a time. The real cause is that ngspice
+lower-cases the netlist, d_cosim's file path with it, so an absolute path with a capital letter
+(the default run folder build/channel/tt_1.8V_27C, or any clone under a mixed-case folder) names
+a file that does not exist, and the co-simulator starts with no ports. The deck now names the
+compiled sequencer as cosim/bh_seq_cosim.vvp, relative to the run folder in which ngspice runs,
+and the deck writer refuses any other path. Four sequencer runs started together in
+mixed-case folders all worked without the lock (tests/cases/sequencer_alone.sp, run by hand
+here), so the lock is gone. A run whose log shows either message still fails.
