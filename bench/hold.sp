@@ -75,62 +75,73 @@ Xcmp15 vhold vr15 cmpclk q15 qb15 vdd 0 bh_cmp
 .control
 save v(vhold)
 
-* run without ripple, then 50 mV at 1 MHz and 10 MHz with phases 0, 90, 180 and 270 degrees at
-* the clock edge of sample 1 (140 ns); linearize puts every run on the same 0.1 ns grid. The
-* switch is open by 141 ns, so the 50 ns window starts there.
+* Compare each run with the run without ripple, sample by sample, on one 0.5 ns grid. The
+* switch opens by 41 ns into a sample, so each 50 ns window starts there.
 alterparam ripple=0
 reset
-tran 0.1n 191n
+tran 0.5n 1091n
 linearize v(vhold)
 let reference = v(vhold)
 set referenceplot = $curplot
 set suffix = .reference
-echo "hold: reference run done in plot $referenceplot"
+echo "hold: reference run of 10 samples done in plot $referenceplot"
 
-* The row takes the whole 50 ns. The settled figures leave out 150-155 ns, where the comparators'
-* decision kick on VHOLD is crossed at a supply-dependent instant.
-set worst1 = 0
-set worst10 = 0
-set settled1 = 0
-set settled10 = 0
-foreach frequency 1e6 1e7
-  foreach target 0 90 180 270
-    let start = $target - 360 * $frequency * 140e-9
-    let start = start - 360 * floor(start / 360)
-    set start = "$&start"
-    alterparam ripple=0.05
-    alterparam frequency=$frequency
-    alterparam phase=$start
-    reset
-    tran 0.1n 191n
-    linearize v(vhold)
-    let window = (time ge 141n) * (time le 191n)
-    let outside = window * ((time lt 150n) + (time gt 155n))
-    let difference = abs(v(vhold) - $referenceplot$suffix)
-    let shift = 1000 * vecmax(window * difference)
-    let settled = 1000 * vecmax(outside * difference)
-    echo "hold: $frequency Hz, phase $target: $&shift mV, $&settled mV outside the decision edge"
-    if $frequency eq 1e6
-      if shift gt $worst1
-        set worst1 = "$&shift"
-      end
-      if settled gt $settled1
-        set settled1 = "$&settled"
-      end
-    else
-      if shift gt $worst10
-        set worst10 = "$&shift"
-      end
-      if settled gt $settled10
-        set settled10 = "$&settled"
-      end
-    end
-  end
+* The 1 MHz ripple moves 36 degrees against the sampling edge every sample, so samples 1 to 10
+* of one run see ten phases, 0 to 324 degrees from the edge at 140 ns. The settled figures leave
+* out 50-55 ns of each sample, where the decision kick on VHOLD is crossed at a supply-dependent
+* instant.
+alterparam ripple=0.05
+alterparam frequency=1e6
+alterparam phase=309.6
+reset
+tran 0.5n 1091n
+linearize v(vhold)
+let difference = abs(v(vhold) - $referenceplot$suffix)
+let const.worst1 = 0
+let const.settled1 = 0
+let const.worst10 = 0
+let const.settled10 = 0
+let k = 1
+while k le 10
+  let window = (time ge (k * 100n + 41n)) * (time le (k * 100n + 91n))
+  let outside = window * ((time lt (k * 100n + 50n)) + (time gt (k * 100n + 55n)))
+  let shift = 1000 * vecmax(window * difference)
+  let settled = 1000 * vecmax(outside * difference)
+  let phase = 36 * (k - 1)
+  echo "hold: 1 MHz, sample $&k at $&phase degrees: $&shift mV, $&settled mV outside the decision edge"
+  let const.worst1 = max(const.worst1, shift)
+  let const.settled1 = max(const.settled1, settled)
+  let k = k + 1
 end
 
-echo "ripple_shift_mv = $worst1"
-echo "ripple10_shift_mv = $worst10"
-echo "ripple_shift_settled_mv = $settled1"
-echo "ripple10_shift_settled_mv = $settled10"
+* A 10 MHz ripple keeps its phase at every sample, so each of four phases takes its own run of
+* two samples, judged on the second against the second sample of the reference.
+foreach target 0 90 180 270
+  let start = $target - 360 * 1e7 * 140e-9
+  let start = start - 360 * floor(start / 360)
+  set start = "$&start"
+  alterparam ripple=0.05
+  alterparam frequency=1e7
+  alterparam phase=$start
+  reset
+  tran 0.5n 191n
+  linearize v(vhold)
+  let last = length(v(vhold)) - 1
+  let reference = $referenceplot$suffix
+  let difference = abs(v(vhold) - reference[0,last])
+  let window = (time ge 141n) * (time le 191n)
+  let outside = window * ((time lt 150n) + (time gt 155n))
+  let shift = 1000 * vecmax(window * difference)
+  let settled = 1000 * vecmax(outside * difference)
+  echo "hold: 10 MHz, phase $target: $&shift mV, $&settled mV outside the decision edge"
+  let const.worst10 = max(const.worst10, shift)
+  let const.settled10 = max(const.settled10, settled)
+end
+
+setplot const
+echo "ripple_shift_mv = $&worst1"
+echo "ripple10_shift_mv = $&worst10"
+echo "ripple_shift_settled_mv = $&settled1"
+echo "ripple10_shift_settled_mv = $&settled10"
 .endc
 .end

@@ -122,12 +122,12 @@ save v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inp8) v(inp9) v(i
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(src1) v(src2) v(src3) v(src4)
 + v(src5) v(src6) v(src7) v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15)
 + v(vr1) v(vr8) v(vr15) v(xladder.l1) v(xladder.l8) v(xladder.l15)
-echo "trip: binary search of all 15 inputs together, 11 steps over +-48 mV"
+echo "trip: binary search of all 15 inputs together, 8 steps over +-24 mV"
 
 * search state, kept in the constant plot across runs
 setplot const
-let low = vector(15) * 0 - 48
-let high = vector(15) * 0 + 48
+let low = vector(15) * 0 - 24
+let high = vector(15) * 0 + 24
 let held_low = vector(15) * 0
 let held_high = vector(15) * 0
 let seen_low = vector(15) * 0
@@ -137,7 +137,7 @@ let tap_settle = 0
 let step = 0
 let k = 0
 
-repeat 11
+repeat 8
   let const.step = const.step + 1
 
   * set every source to the middle of its bracket
@@ -148,8 +148,9 @@ repeat 11
     alterparam s$&index = $&middle
     let const.k = const.k + 1
   end
+  * A 1 ns TSTEP lets the step control resolve the decision edges; 0.1 ns took four times as long
   reset
-  tran 0.1n 192n
+  tran 1n 192n
   linearize
 
   * read the second sample: held INP before CLK rises and Q late in the decision
@@ -159,9 +160,9 @@ repeat 11
   while const.k < 15
     let index = const.k + 1
     let middle = (const.low[const.k] + const.high[const.k]) / 2
-    let held = 1000 * v(inp$&index)[1490]
-    let const.nominal[const.k] = 1000 * v(src$&index)[1490] - middle
-    if v(q$&index)[1900] gt 0.9
+    let held = 1000 * v(inp$&index)[149]
+    let const.nominal[const.k] = 1000 * v(src$&index)[149] - middle
+    if v(q$&index)[190] gt 0.9
       let const.high[const.k] = middle
       let const.held_high[const.k] = held
       let const.seen_high[const.k] = 1
@@ -173,10 +174,10 @@ repeat 11
     let const.k = const.k + 1
   end
 
-  * tap error at the end of the second track, taps 1, 8 and 15
-  let error1 = abs(v(vr1)[1400] - v(xladder.l1)[1400])
-  let error8 = abs(v(vr8)[1400] - v(xladder.l8)[1400])
-  let error15 = abs(v(vr15)[1400] - v(xladder.l15)[1400])
+  * tap error 1 ns before the end of the second track, taps 1, 8 and 15
+  let error1 = abs(v(vr1)[139] - v(xladder.l1)[139])
+  let error8 = abs(v(vr8)[139] - v(xladder.l8)[139])
+  let error15 = abs(v(vr15)[139] - v(xladder.l15)[139])
   let const.tap_settle = 1000 * max(max(error1, error8), error15)
   echo "trip: step $&const.step done"
   destroy all
@@ -195,7 +196,7 @@ while k < 15
   if seen_low[k] * seen_high[k] gt 0
     echo t$&index$suffix = $&value
   else
-    echo "trip: comparator $&index never changed its decision in +-48 mV"
+    echo "trip: comparator $&index never changed its decision in +-24 mV"
   end
   let k = k + 1
 end
