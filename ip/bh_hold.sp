@@ -104,17 +104,4 @@ Xdc1 C1 PC1 VREFH VDD VSS bh_hold_drive wn=0.5 wp=2 wi=0.42 $ 42 units
 Xdc2 C2 PC2 VREFH VDD VSS bh_hold_drive wn=1 wp=4 wi=0.42 $ 84 units
 Xdc3 C3 PC3 VREFH VDD VSS bh_hold_drive wn=2 wp=8 wi=0.84 $ 168 units
 
-* wire estimates
-Cwire_vhold VHOLD VSS 50f $ wire estimate: capm and met4 across the array
-Cwire_f0 PF0 VSS 0.15f $ wire estimate: met3 plates and route
-Cwire_f1 PF1 VSS 0.3f $ wire estimate: met3 plates and route
-Cwire_f2 PF2 VSS 0.6f $ wire estimate: met3 plates and route
-Cwire_f3 PF3 VSS 1.2f $ wire estimate: met3 plates and route
-Cwire_f4 PF4 VSS 2.4f $ wire estimate: met3 plates and route
-Cwire_f5 PF5 VSS 4.8f $ wire estimate: met3 plates and route
-Cwire_c0 PC0 VSS 3.15f $ wire estimate: met3 plates and route
-Cwire_c1 PC1 VSS 6.3f $ wire estimate: met3 plates and route
-Cwire_c2 PC2 VSS 12.6f $ wire estimate: met3 plates and route
-Cwire_c3 PC3 VSS 25.2f $ wire estimate: met3 plates and route
-
 .ends bh_hold

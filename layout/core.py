@@ -1,0 +1,479 @@
+# bolsterhold core layout
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "ip", "bh_hold.sp")
+OUT = os.path.join(ROOT, "build", "layout", "bh_hold.gds")
+
+# GDS layers of sky130A (libs.tech/klayout/tech/sky130A.map)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met4.label": (71, 5),
+}
+
+# MIM unit and array pitch
+CAP = 1.27             # drawn unit, w = l = 1.27
+CAPM_ENC = 0.14        # capm.3: met3 around capm
+PLATE = CAP + 2 * CAPM_ENC
+PLATE_SPACE = 1.2      # capm.2b: bottom plate to bottom plate, and to other met3
+PY = PLATE + PLATE_SPACE
+FINGER = 0.38          # via3.4, via3.5: 0.2 via3 with 0.09 of met3
+TRACK = 0.28           # via2.4: 0.2 via2 with 0.04 of met2
+TRACK_PITCH = 0.42     # m2.2: 0.14 apart
+TRACK0 = 0.5           # first track centre past the plate
+BUS = 0.4              # m3.4: 0.2 via2 with 0.065 of met3 and more
+BUS_PITCH = 0.8
+JOG = 0.32             # via.5a: 0.15 via with 0.085 of met1
+JOG_PITCH = 0.6
+
+# transistor rules
+SD = 0.29              # licon.11 0.055 to the gate, licon 0.17, licon.5c 0.06 (rounded up)
+ENDCAP = 0.13          # poly.8
+PAD_GAP = 0.3          # licon.14 0.19, licon.9 0.235: poly contact to diffusion
+TAP_W = 0.41           # licon.7: 0.12 of tap around the licon
+TAP_H = 0.5
+DIFF_SPACE = 0.27      # difftap.3
+NWELL_ENC = 0.18       # difftap.8: nwell around pdiff and ntap
+NWELL_NDIFF = 0.34     # difftap.9
+NWELL_SPACE = 1.27     # nwell.2a
+IMPLANT_ENC = 0.125    # nsd.5a, psd.5a
+LVTN_ENC = 0.18        # lvtn.4b
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Cell:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((um(x0), um(x1)))
+        bottom, top = sorted((um(y0), um(y1)))
+        assert left % 5 == 0 and right % 5 == 0 and bottom % 5 == 0 and top % 5 == 0, \
+            (layer, x0, y0, x1, y1)
+        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(
+            db.Text(text, db.Trans(um(x), um(y))))
+
+
+# read the schematic
+
+def read_hold(path):
+    text = open(path).read().replace("\n+", " ")
+    units = {"bh_hold_unit": 1, "bh_hold_u8": 8, "bh_hold_u64": 64}
+    body = re.search(r"^\.subckt bh_hold VHOLD (.*?)^\.ends", text, re.M | re.S)
+    ports = ("VHOLD " + body.group(1).splitlines()[0]).split()
+    counts, drivers = {}, []
+    defaults = dict(re.findall(r"(\w+)=([\d.]+)",
+                               re.search(r"^\.subckt bh_hold_drive.*$", text, re.M).group(0)))
+    for line in body.group(1).splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if words[-1] in units or words[3] in units:
+            cell = words[3]
+            counts[words[2]] = counts.get(words[2], 0) + units[cell]
+        elif "bh_hold_drive" in words:
+            sizes = dict(defaults)
+            sizes.update(re.findall(r"(\w+)=([\d.]+)", line.split("$")[0]))
+            drivers.append({"bit": words[1], "plate": words[2],
+                            **{k: float(v) for k, v in sizes.items()}})
+    return ports, counts, drivers
+
+
+# place the units
+
+def place(counts, px, py):
+    fine = sorted(n for n in counts if n.startswith("PF"))
+    coarse = sorted(n for n in counts if n.startswith("PC"))
+    groups = [fine, coarse, ["VSS"]]
+    total = sum(counts.values())
+    odd = [n for n in fine + coarse if counts[n] % 2]
+    centre_net = min(odd, key=lambda n: counts[n]) if odd else None
+    needed = total + max(len(odd) - 1, 0)
+
+    # Choose the odd grid closest to a square whose spare cells fit on half the bottom row.
+    best = None
+    for nc in range(5, 61, 2):
+        nr = math.ceil(needed / nc)
+        nr += 1 - nr % 2
+        if nc * nr - needed > nc // 2:
+            continue
+        width, height = (nc + 2) * px, (nr + 2) * py
+        score = (max(width, height), nc * nr)
+        if best is None or score < best[0]:
+            best = (score, nc, nr)
+    _, nc, nr = best
+    half_c, half_r = nc // 2, nr // 2
+
+    grid = {}
+    remaining = dict(counts)
+    if centre_net:
+        grid[(0, 0)] = centre_net
+        remaining[centre_net] -= 1
+    cells = [(i, j) for i in range(-half_c, half_c + 1) for j in range(-half_r, half_r + 1)
+             if (i, j) != (0, 0)]
+    key = lambda p: (math.hypot(p[0] * px, p[1] * py), math.atan2(p[1], p[0]))
+    pairs = sorted({tuple(sorted([p, (-p[0], -p[1])])) for p in cells}, key=lambda q: key(q[1]))
+
+    # Interleave the fine bits, then the coarse bits, about the centre in mirrored pairs.
+    def pick(group):
+        live = [n for n in group if remaining[n] > 0]
+        if not live:
+            return None
+        return min(live, key=lambda n: ((counts[n] - remaining[n]) / counts[n], n))
+
+    spare = []
+    for pair in pairs:
+        group = next((g for g in groups[:2] if any(remaining[n] > 0 for n in g)), None)
+        if group is None:
+            spare.append(pair)
+            continue
+        first = pick(group)
+        grid[pair[0]] = first
+        remaining[first] -= 1
+        second = first if remaining[first] > 0 else (pick(group) or pick(groups[1]))
+        if second is None:
+            spare.append((pair[1],))
+            continue
+        grid[pair[1]] = second
+        remaining[second] -= 1
+
+    # Give Ch the free cells and leave the outer ones of the bottom row dummy.
+    free = [p for pair in spare for p in pair]
+    leftover = len(free) - remaining["VSS"]
+    assert leftover >= 0, "grid too small"
+    bottom = sorted((p for p in free if p[1] == -half_r), key=lambda p: -abs(p[0]))
+    assert len(bottom) >= leftover, "dummies do not fit on the bottom row"
+    dummies = set(bottom[:leftover])
+    for p in free:
+        grid[p] = "DUMMY" if p in dummies else "VSS"
+    remaining["VSS"] = 0
+    assert not any(remaining.values()), remaining
+    return nc, nr, {(i + half_c + 1, j + half_r + 1): n for (i, j), n in grid.items()}
+
+
+# draw one MOS with its gate contact above the diffusion
+
+def mos(c, x0, yt, w, l, kind):
+    x1 = x0 + 2 * SD + l
+    c.box("diff", x0, yt - w, x1, yt)
+    gx = x0 + SD + l / 2
+    pad = max(l, 0.33)                      # licon.8, licon.8a: 0.05 and 0.08 of poly
+    lic_y = yt + PAD_GAP + 0.085
+    c.box("poly", gx - l / 2, yt - w - ENDCAP, gx + l / 2, lic_y)
+    c.box("poly", gx - pad / 2, lic_y - 0.165, gx + pad / 2, lic_y + 0.165)
+    c.square("licon", gx, lic_y, 0.17)
+    c.square("npc", gx, lic_y, 0.37)        # licon.15: npc 0.1 around poly licon
+    c.square("li", gx, lic_y, 0.33)
+    columns = [x0 + 0.15, x1 - 0.15]
+    tops = [contacts(c, x, yt - w, yt) for x in columns]
+    return {"gate": (gx, lic_y), "left": columns[0], "right": columns[1],
+            "x0": x0, "x1": x1, "bottom": yt - w, "tops": tops}
+
+
+def contacts(c, x, y0, y1):
+    count = max(1, int((y1 - y0 - 0.12 + 0.17 + 1e-9) // 0.34))
+    span = 0.34 * count - 0.17
+    start = (y0 + y1) / 2 - span / 2
+    for k in range(count):
+        c.box("licon", x - 0.085, start + 0.34 * k, x + 0.085, start + 0.34 * k + 0.17)
+    li0, li1 = start - 0.08, start + span + 0.08   # li.5
+    if li1 - li0 < 0.36:                          # li.6: area 0.0561
+        li0, li1 = (li0 + li1) / 2 - 0.18, (li0 + li1) / 2 + 0.18
+    c.box("li", x - 0.085, li0, x + 0.085, li1)
+    mcons = max(1, int((li1 - li0 + 0.19 + 1e-9) // 0.36))
+    mspan = 0.36 * mcons - 0.19
+    mstart = (li0 + li1) / 2 - mspan / 2
+    for k in range(mcons):
+        c.box("mcon", x - 0.085, mstart + 0.36 * k, x + 0.085, mstart + 0.36 * k + 0.17)
+    top = mstart + mspan + 0.06                  # m1.5: 0.06 around mcon
+    c.box("met1", x - 0.145, mstart - 0.06, x + 0.145, top)
+    return (mstart - 0.06, top)
+
+
+def tap(c, x0, yt):
+    c.box("tap", x0, yt - TAP_H, x0 + TAP_W, yt)
+    x = x0 + TAP_W / 2
+    c.box("licon", x - 0.085, yt - TAP_H / 2 - 0.085, x + 0.085, yt - TAP_H / 2 + 0.085)
+    c.box("li", x - 0.085, yt - TAP_H / 2 - 0.18, x + 0.085, yt - TAP_H / 2 + 0.18)
+    c.box("mcon", x - 0.085, yt - TAP_H / 2 - 0.085, x + 0.085, yt - TAP_H / 2 + 0.085)
+    c.box("met1", x - 0.145, yt - TAP_H / 2 - 0.145, x + 0.145, yt - TAP_H / 2 + 0.145)
+    return x
+
+
+def via1(c, x, y):
+    c.square("via", x, y, 0.15)
+    c.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)      # via.4a, via.5a
+    c.box("met2", x - 0.14, y - 0.16, x + 0.14, y + 0.16)        # m2.4, m2.5
+
+
+def via2(c, x, y):
+    c.square("via2", x, y, 0.2)
+
+
+def via3(c, x, y):
+    c.square("via3", x, y, 0.2)
+
+
+# draw one plate driver; returns the plate point and the supply drops
+
+def driver(c, x, yt, d, rails):
+    wi, wn, wp = d["wi"], d["wn"], d["wp"]
+    # Place the elements left to right with their implants.
+    elements = []
+    cursor = x + NWELL_ENC
+    elements.append(("ntap", cursor, cursor + TAP_W, TAP_H, "nsdm"))
+    cursor += TAP_W + DIFF_SPACE
+    mip = (cursor, 2 * wi, 0.15)
+    elements.append(("mip", cursor, cursor + 2 * SD + 0.15, 2 * wi, "psdm"))
+    cursor += 2 * SD + 0.15
+    well_vdd = (x, cursor + NWELL_ENC)
+    cursor += NWELL_ENC + NWELL_NDIFF
+    min_ = (cursor, wi, 0.15)
+    elements.append(("min", cursor, cursor + 2 * SD + 0.15, wi, "nsdm"))
+    cursor += 2 * SD + 0.15 + DIFF_SPACE
+    elements.append(("ptap", cursor, cursor + TAP_W, TAP_H, "psdm"))
+    cursor += TAP_W + DIFF_SPACE
+    mdn = (cursor, wn, 0.15)
+    elements.append(("mdn", cursor, cursor + 2 * SD + 0.15, wn, "nsdm"))
+    cursor += 2 * SD + 0.15 + NWELL_NDIFF
+    well_ref = cursor
+    cursor += NWELL_ENC
+    mup = (cursor, wp, 0.35)
+    elements.append(("mup", cursor, cursor + 2 * SD + 0.35, wp, "psdm"))
+    cursor += 2 * SD + 0.35 + DIFF_SPACE
+    elements.append(("ntap2", cursor, cursor + TAP_W, TAP_H, "nsdm"))
+    cursor += TAP_W
+    well_ref = (well_ref, cursor + NWELL_ENC)
+
+    # Draw the implants, split halfway between neighbours.
+    for k, (_, left, right, height, implant) in enumerate(elements):
+        lo = left - IMPLANT_ENC if k == 0 else (elements[k - 1][2] + left) / 2
+        hi = right + IMPLANT_ENC if k == len(elements) - 1 else (right + elements[k + 1][1]) / 2
+        c.box(implant, snap(lo), yt - height - IMPLANT_ENC, snap(hi), yt + IMPLANT_ENC)
+
+    # Draw the wells and the low-threshold mark.
+    c.box("nwell", well_vdd[0], yt - max(2 * wi, TAP_H) - NWELL_ENC, well_vdd[1], yt + NWELL_ENC)
+    c.box("nwell", well_ref[0], yt - max(wp, TAP_H) - NWELL_ENC, well_ref[1], yt + NWELL_ENC)
+    c.box("lvtn", mup[0] - LVTN_ENC, yt - wp - LVTN_ENC, mup[0] + 2 * SD + 0.35 + LVTN_ENC,
+          yt + LVTN_ENC)
+
+    # Draw the devices and taps.
+    tap_vdd = tap(c, elements[0][1], yt)
+    p_in = mos(c, mip[0], yt, mip[1], mip[2], "p")
+    n_in = mos(c, min_[0], yt, min_[1], min_[2], "n")
+    tap_vss = tap(c, elements[3][1], yt)
+    n_dn = mos(c, mdn[0], yt, mdn[1], mdn[2], "n")
+    p_up = mos(c, mup[0], yt, mup[1], mup[2], "p")
+    tap_ref = tap(c, elements[6][1], yt)
+
+    # Join the inverter drains and take BITB up to the output gates.
+    bar_y = yt + 0.9
+    bridge = lambda a, b: max(a["tops"][1][1], b["tops"][0][1], yt)
+    c.box("met1", p_in["right"] - 0.145, yt - 0.37, n_in["left"] + 0.145, bridge(p_in, n_in))
+    c.box("met1", n_in["left"] - 0.145, yt - 0.355, n_in["left"] + 0.145, bar_y + 0.15)
+    c.box("met1", n_in["left"] - 0.145, bar_y - 0.15, p_up["gate"][0] + 0.15, bar_y + 0.15)
+    for gate in (n_dn["gate"], p_up["gate"]):
+        c.square("mcon", gate[0], gate[1], 0.17)
+        c.box("met1", gate[0] - 0.15, gate[1] - 0.15, gate[0] + 0.15, bar_y + 0.15)
+
+    # Join the input gates on li and bring BIT up to met1 over the well tap.
+    gy = p_in["gate"][1]
+    bit_x = tap_vdd + 0.1
+    c.box("li", bit_x - 0.165, gy - 0.165, n_in["gate"][0] + 0.165, gy + 0.165)
+    c.square("mcon", bit_x, gy, 0.17)
+    c.box("met1", bit_x - 0.15, gy - 0.165, bit_x + 0.15, gy + 0.165)
+    c.label("met1", d["bit"], bit_x, gy)
+
+    # Join the output drains; the plate leaves on met2 from their bridge.
+    c.box("met1", n_dn["right"] - 0.145, yt - 0.37, p_up["left"] + 0.145, bridge(n_dn, p_up))
+    plate_x = snap((n_dn["right"] + p_up["left"]) / 2)
+    via1(c, plate_x, yt - 0.21)
+
+    # Drop the sources and taps to their rails.
+    drops = [(tap_vdd, "VDD"), (p_in["left"], "VDD"), (n_in["right"], "VSS"), (tap_vss, "VSS"),
+             (n_dn["left"], "VSS"), (p_up["right"], "VREFH"), (tap_ref, "VREFH")]
+    for column, net in drops:
+        y = rails[net]
+        c.box("met1", column - 0.145, y - 0.16, column + 0.145, yt - 0.065)
+        via1(c, column, y)
+    for device in (p_in, n_in, n_dn, p_up):
+        for column, (bottom, top) in zip((device["left"], device["right"]), device["tops"]):
+            c.box("met1", column - 0.145, bottom, column + 0.145, max(top, yt - 0.065))
+    return plate_x, cursor + NWELL_ENC
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def main():
+    ports, counts, drivers = read_hold(SCHEMATIC)
+    nets = sorted((n for n in counts if n != "VSS"), key=lambda n: (n[1], -int(n[2:])))
+    nets = sorted(nets, key=lambda n: (0 if n.startswith("PC") else 1, -int(n[2:])))
+    print(f"bh_hold: Ch {counts['VSS']} units, arrays {sum(counts[n] for n in nets)} units")
+
+    # Size the channel for every net and place the units.
+    order = ["VSS"] + nets
+    channel = TRACK0 + (len(order) - 1) * TRACK_PITCH + 0.165 + PLATE_SPACE
+    px = PLATE + channel
+    nc, nr, grid = place(counts, px, PY)
+    for c_ in range(nc + 2):
+        for r in (0, nr + 1):
+            grid[(c_, r)] = "DUMMY"
+    for r in range(nr + 2):
+        grid[(0, r)] = grid[(nc + 1, r)] = "DUMMY"
+    column_nets = {col: [n for n in order if any(grid[(col, r)] == n for r in range(nr + 2))]
+                   for col in range(nc + 2)}
+    tracks = max(len(v) for v in column_nets.values())
+    channel = TRACK0 + (tracks - 1) * TRACK_PITCH + 0.165 + PLATE_SPACE
+    px = PLATE + channel
+    print(f"bh_hold: grid {nc} x {nr} with a dummy ring, {tracks} tracks a channel, "
+          f"{sum(1 for v in grid.values() if v == 'DUMMY')} dummies")
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bh_hold")
+    c = Cell(layout, top)
+
+    # Draw the units; each bottom plate reaches its track with a met3 finger.
+    cx = lambda col: col * px + PLATE / 2
+    cy = lambda row: row * PY + PLATE / 2
+    track_x = lambda col, k: col * px + PLATE + TRACK0 + k * TRACK_PITCH
+    span = {}
+    for (col, row), net in grid.items():
+        x, y = cx(col), cy(row)
+        c.square("capm", x, y, CAP)
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                via3(c, x + dx, y + dy)
+        c.square("met3", x, y, PLATE)
+        right = x + PLATE / 2
+        if net == "DUMMY":
+            # Short the dummy: its plate rises to the met4 that holds its top plate.
+            c.box("met3", right - 0.1, y - FINGER / 2, right + 0.39, y + FINGER / 2)
+            via3(c, right + 0.2, y)
+            continue
+        k = column_nets[col].index(net)
+        tx = track_x(col, k)
+        c.box("met3", right - 0.1, y - FINGER / 2, tx + 0.165, y + FINGER / 2)
+        via2(c, tx, y)
+        low, high = span.get((col, net), (y, y))
+        span[(col, net)] = (min(low, y), max(high, y))
+
+    # Draw VHOLD: one met4 strap a column over the live units, joined above the top row.
+    bar_y = cy(nr) + PY / 2
+    for col in range(1, nc + 1):
+        live = [row for row in range(1, nr + 1) if grid[(col, row)] != "DUMMY"]
+        c.box("met4", cx(col) - CAP / 2, cy(min(live)) - CAP / 2, cx(col) + CAP / 2, bar_y + 0.25)
+        for row in range(1, min(live)):
+            # Tie a bottom-row dummy to the ring below it.
+            c.box("met4", cx(col) - CAP / 2, cy(0), cx(col) + PLATE / 2 + 0.4, cy(row) + CAP / 2)
+    c.box("met4", cx(1) - CAP / 2, bar_y - 0.25, cx(nc) + CAP / 2, bar_y + 0.25)
+    c.label("met4", "VHOLD", cx(nc // 2 + 1), bar_y)
+
+    # Draw the dummy ring on met4.
+    ring_right = cx(nc + 1) + PLATE / 2 + 0.4
+    for row in (0, nr + 1):
+        c.box("met4", cx(0) - CAP / 2, cy(row) - CAP / 2, ring_right, cy(row) + CAP / 2)
+    for col in (0, nc + 1):
+        c.box("met4", cx(col) - CAP / 2, cy(0) - CAP / 2, cx(col) + PLATE / 2 + 0.4,
+              cy(nr + 1) + CAP / 2)
+
+    # Draw the buses below the array, VSS on top.
+    bus_top = cy(0) - PLATE / 2 - PLATE_SPACE - 0.1
+    bus_y = {net: bus_top - BUS / 2 - k * BUS_PITCH for k, net in enumerate(order)}
+    left_x = cx(0) - PLATE / 2 - 1.0
+    right_x = ring_right + 1.0
+    for net, y in bus_y.items():
+        c.box("met3", left_x - 0.3, y - BUS / 2, right_x, y + BUS / 2)
+
+    # Run each track down from its highest unit to its bus.
+    for (col, net), (low, high) in span.items():
+        tx = track_x(col, column_nets[col].index(net))
+        y = bus_y[net]
+        c.box("met2", tx - TRACK / 2, y - 0.185, tx + TRACK / 2, high + 0.185)
+        via2(c, tx, y)
+
+    # Tie the dummy ring to the VSS bus.
+    c.box("met4", cx(0) - 0.3, bus_y["VSS"] - 0.3, cx(0) + 0.3, cy(0))
+    via3(c, cx(0), bus_y["VSS"])
+
+    # Draw the plate drivers below the jogs.
+    jog_top = min(bus_y.values()) - 1.0
+    levels = {d["plate"]: jog_top - k * JOG_PITCH for k, d in enumerate(drivers)}
+    yt = min(levels.values()) - 2.0
+    deepest = max(max(d["wp"], d["wn"], 2 * d["wi"]) for d in drivers)
+    rail_top = yt - deepest - ENDCAP - 0.6
+    rails = {"VSS": rail_top, "VDD": rail_top - 0.8, "VREFH": rail_top - 1.6}
+    x = left_x + 1.2
+    plates = {}
+    for d in drivers:
+        plate_x, x_end = driver(c, x, yt, d, rails)
+        plates[d["plate"]] = plate_x
+        x = x_end + NWELL_SPACE
+    row_right = max(x, right_x)
+    for net, y in rails.items():
+        c.box("met2", left_x - 0.3, y - 0.25, row_right, y + 0.25)
+        c.label("met2", net, left_x, y)
+
+    # Link the VSS bus to the VSS rail at the left.
+    c.box("met2", left_x - 0.14, rails["VSS"], left_x + 0.14, bus_y["VSS"] + 0.185)
+    via2(c, left_x, bus_y["VSS"])
+
+    # Bring each plate up to its bus: riser in a column, met1 jog, met2 up from the driver.
+    risers = []
+    taken = []
+    for d in drivers:
+        net = d["plate"]
+        px_ = plates[net]
+        level = levels[net]
+        candidates = [cx(col) + dx for col in range(1, nc + 1) for dx in (0, -0.45, 0.45)]
+        candidates += [px_] if any(abs(px_ - cx(col)) <= 0.5 for col in range(1, nc + 1)) else []
+        candidates = sorted((v for v in candidates if v == px_ or abs(v - px_) >= 0.5),
+                            key=lambda v: abs(v - px_))
+        for rx in candidates:
+            low, high = level, bus_y[net]
+            clash = any(abs(rx - ox) < 0.45 and not (high < olow or low > ohigh)
+                        for ox, olow, ohigh in taken)
+            clash |= any(abs(rx - ox) < 0.45 and level < levels[on]
+                         for on, ox in plates.items() if on != net)
+            if not clash:
+                break
+        taken.append((rx, low - 0.3, high + 0.3))
+        risers.append(rx)
+        c.box("met2", rx - 0.14, level - 0.16, rx + 0.14, bus_y[net] + 0.185)
+        via2(c, rx, bus_y[net])
+        via1(c, rx, level)
+        c.box("met1", min(rx, px_) - 0.145, level - JOG / 2, max(rx, px_) + 0.145, level + JOG / 2)
+        via1(c, px_, level)
+        c.box("met2", px_ - 0.14, yt - 0.37, px_ + 0.14, level + 0.16)
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    layout.write(OUT)
+    bbox = top.dbbox()
+    print(f"bh_hold: {bbox.width():.2f} x {bbox.height():.2f} um, "
+          f"{bbox.width() * bbox.height():.0f} um2, written to {os.path.relpath(OUT, ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
