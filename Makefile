@@ -1,13 +1,14 @@
 # bolsterhold
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean
+.PHONY: test unit logic-sim signoff channel cosim clean layout
 
 test: unit logic-sim signoff
 
@@ -34,6 +35,11 @@ signoff:
 
 channel:
 	$(PYTHON) -m bolsterhold.channel --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --row '$(ROW)'
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py
+	signoff run signoff/bh_hold.toml
 
 clean:
 	rm -rf build

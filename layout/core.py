@@ -59,12 +59,14 @@ class Cell:
         self.cell = cell
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
-    def box(self, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1, region=None):
         left, right = sorted((um(x0), um(x1)))
         bottom, top = sorted((um(y0), um(y1)))
         assert left % 5 == 0 and right % 5 == 0 and bottom % 5 == 0 and top % 5 == 0, \
             (layer, x0, y0, x1, y1)
         self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+        if region is not None:
+            region.insert(db.Box(left, bottom, right, top))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -147,15 +149,18 @@ def place(counts, px, py):
         if group is None:
             spare.append(pair)
             continue
+        # Give an odd bit its lone unit as close to the centre as its group allows.
+        lone = [n for n in group if remaining[n] % 2]
+        if lone:
+            grid[pair[0]] = lone[0]
+            remaining[lone[0]] -= 1
+            spare.append((pair[1],))
+            continue
         first = pick(group)
         grid[pair[0]] = first
         remaining[first] -= 1
-        second = first if remaining[first] > 0 else (pick(group) or pick(groups[1]))
-        if second is None:
-            spare.append((pair[1],))
-            continue
-        grid[pair[1]] = second
-        remaining[second] -= 1
+        grid[pair[1]] = first
+        remaining[first] -= 1
 
     # Give Ch the free cells and leave the outer ones of the bottom row dummy.
     free = [p for pair in spare for p in pair]
@@ -350,10 +355,18 @@ def main():
     print(f"bh_hold: grid {nc} x {nr} with a dummy ring, {tracks} tracks a channel, "
           f"{sum(1 for v in grid.values() if v == 'DUMMY')} dummies")
 
+    # Report how far each bit's centroid lies from the centre of the array.
+    for net in nets:
+        cells = [p for p, n in grid.items() if n == net]
+        dx = sum(p[0] - (nc + 1) / 2 for p in cells) / len(cells) * px
+        dy = sum(p[1] - (nr + 1) / 2 for p in cells) / len(cells) * PY
+        print(f"bh_hold: {net} {len(cells)} units, centroid off by ({dx:.2f}, {dy:.2f}) um")
+
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("bh_hold")
     c = Cell(layout, top)
+    vhold, wires = db.Region(), db.Region()
 
     # Draw the units; each bottom plate reaches its track with a met3 finger.
     cx = lambda col: col * px + PLATE / 2
@@ -375,7 +388,7 @@ def main():
             continue
         k = column_nets[col].index(net)
         tx = track_x(col, k)
-        c.box("met3", right - 0.1, y - FINGER / 2, tx + 0.165, y + FINGER / 2)
+        c.box("met3", right, y - FINGER / 2, tx + 0.165, y + FINGER / 2, wires)
         via2(c, tx, y)
         low, high = span.get((col, net), (y, y))
         span[(col, net)] = (min(low, y), max(high, y))
@@ -384,11 +397,12 @@ def main():
     bar_y = cy(nr) + PY / 2
     for col in range(1, nc + 1):
         live = [row for row in range(1, nr + 1) if grid[(col, row)] != "DUMMY"]
-        c.box("met4", cx(col) - CAP / 2, cy(min(live)) - CAP / 2, cx(col) + CAP / 2, bar_y + 0.25)
+        c.box("met4", cx(col) - CAP / 2, cy(min(live)) - CAP / 2, cx(col) + CAP / 2, bar_y + 0.25,
+              vhold)
         for row in range(1, min(live)):
             # Tie a bottom-row dummy to the ring below it.
             c.box("met4", cx(col) - CAP / 2, cy(0), cx(col) + PLATE / 2 + 0.4, cy(row) + CAP / 2)
-    c.box("met4", cx(1) - CAP / 2, bar_y - 0.25, cx(nc) + CAP / 2, bar_y + 0.25)
+    c.box("met4", cx(1) - CAP / 2, bar_y - 0.25, cx(nc) + CAP / 2, bar_y + 0.25, vhold)
     c.label("met4", "VHOLD", cx(nc // 2 + 1), bar_y)
 
     # Draw the dummy ring on met4.
@@ -411,7 +425,8 @@ def main():
     for (col, net), (low, high) in span.items():
         tx = track_x(col, column_nets[col].index(net))
         y = bus_y[net]
-        c.box("met2", tx - TRACK / 2, y - 0.185, tx + TRACK / 2, high + 0.185)
+        c.box("met2", tx - TRACK / 2, y - 0.185, tx + TRACK / 2, high + 0.185,
+              wires if net != "VSS" else None)
         via2(c, tx, y)
 
     # Tie the dummy ring to the VSS bus.
@@ -467,6 +482,10 @@ def main():
         c.box("met1", min(rx, px_) - 0.145, level - JOG / 2, max(rx, px_) + 0.145, level + JOG / 2)
         via1(c, px_, level)
         c.box("met2", px_ - 0.14, yt - 0.37, px_ + 0.14, level + 0.16)
+
+    # Check that no plate wire runs under VHOLD.
+    assert (wires & vhold).is_empty(), "a plate wire runs under VHOLD"
+    print("bh_hold: no plate wire under VHOLD")
 
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     layout.write(OUT)

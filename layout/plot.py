@@ -1,0 +1,31 @@
+# bolsterhold core layout picture
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "layout", "bh_hold.gds")
+PNG = os.path.join(ROOT, "doc", "core_layout.png")
+LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+
+def main():
+    # Load the drawn core with the kit's layer colours.
+    view = lay.LayoutView()
+    view.load_layout(GDS, True)
+    view.load_layer_props(LYP)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.max_hier()
+    view.zoom_fit()
+
+    # Write the picture; it is generated, so edit this script rather than the PNG.
+    view.save_image_with_options(PNG, 600, 1100, 0, 0, 0, db.DBox(), True)
+    print(f"plot: wrote {os.path.relpath(PNG, ROOT)}, {os.path.getsize(PNG)} bytes")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
