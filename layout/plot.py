@@ -16,6 +16,14 @@ def main():
     view = lay.LayoutView()
     view.load_layout(GDS, True)
     view.load_layer_props(LYP)
+    # Show the drawn layers that tell the floorplan, each filled.
+    shown = {"65/20", "66/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        props.visible = f"{props.source_layer}/{props.source_datatype}" in shown
+        props.dither_pattern = 0 if props.source_layer in (71, 89) else 2
+        layers.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
@@ -23,7 +31,7 @@ def main():
     view.zoom_fit()
 
     # Write the picture; it is generated, so edit this script rather than the PNG.
-    view.save_image_with_options(PNG, 600, 1100, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(PNG, 600, 1100, 1, 1, 0, db.DBox(), False)
     print(f"plot: wrote {os.path.relpath(PNG, ROOT)}, {os.path.getsize(PNG)} bytes")
 
 
