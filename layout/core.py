@@ -82,7 +82,6 @@ def read_hold(path):
     text = open(path).read().replace("\n+", " ")
     units = {"bh_hold_unit": 1, "bh_hold_u8": 8, "bh_hold_u64": 64}
     body = re.search(r"^\.subckt bh_hold VHOLD (.*?)^\.ends", text, re.M | re.S)
-    ports = ("VHOLD " + body.group(1).splitlines()[0]).split()
     counts, drivers = {}, []
     defaults = dict(re.findall(r"(\w+)=([\d.]+)",
                                re.search(r"^\.subckt bh_hold_drive.*$", text, re.M).group(0)))
@@ -98,7 +97,7 @@ def read_hold(path):
             sizes.update(re.findall(r"(\w+)=([\d.]+)", line.split("$")[0]))
             drivers.append({"bit": words[1], "plate": words[2],
                             **{k: float(v) for k, v in sizes.items()}})
-    return ports, counts, drivers
+    return counts, drivers
 
 
 # place the units
@@ -178,7 +177,7 @@ def place(counts, px, py):
 
 # draw one MOS with its gate contact above the diffusion
 
-def mos(c, x0, yt, w, l, kind):
+def mos(c, x0, yt, w, l):
     x1 = x0 + 2 * SD + l
     c.box("diff", x0, yt - w, x1, yt)
     gx = x0 + SD + l / 2
@@ -284,11 +283,11 @@ def driver(c, x, yt, d, rails):
 
     # Draw the devices and taps.
     tap_vdd = tap(c, elements[0][1], yt)
-    p_in = mos(c, mip[0], yt, mip[1], mip[2], "p")
-    n_in = mos(c, min_[0], yt, min_[1], min_[2], "n")
+    p_in = mos(c, mip[0], yt, mip[1], mip[2])
+    n_in = mos(c, min_[0], yt, min_[1], min_[2])
     tap_vss = tap(c, elements[3][1], yt)
-    n_dn = mos(c, mdn[0], yt, mdn[1], mdn[2], "n")
-    p_up = mos(c, mup[0], yt, mup[1], mup[2], "p")
+    n_dn = mos(c, mdn[0], yt, mdn[1], mdn[2])
+    p_up = mos(c, mup[0], yt, mup[1], mup[2])
     tap_ref = tap(c, elements[6][1], yt)
 
     # Join the inverter drains and take BITB up to the output gates.
@@ -332,7 +331,7 @@ def snap(value):
 
 
 def main():
-    ports, counts, drivers = read_hold(SCHEMATIC)
+    counts, drivers = read_hold(SCHEMATIC)
     nets = sorted((n for n in counts if n != "VSS"), key=lambda n: (n[1], -int(n[2:])))
     nets = sorted(nets, key=lambda n: (0 if n.startswith("PC") else 1, -int(n[2:])))
     print(f"bh_hold: Ch {counts['VSS']} units, arrays {sum(counts[n] for n in nets)} units")
