@@ -332,8 +332,8 @@ def snap(value):
 
 def main():
     counts, drivers = read_hold(SCHEMATIC)
-    nets = sorted((n for n in counts if n != "VSS"), key=lambda n: (n[1], -int(n[2:])))
-    nets = sorted(nets, key=lambda n: (0 if n.startswith("PC") else 1, -int(n[2:])))
+    nets = sorted((n for n in counts if n != "VSS"),
+                  key=lambda n: (0 if n.startswith("PC") else 1, -int(n[2:])))
     print(f"bh_hold: Ch {counts['VSS']} units, arrays {sum(counts[n] for n in nets)} units")
 
     # Size the channel for every net and place the units.
@@ -418,7 +418,7 @@ def main():
     left_x = cx(0) - PLATE / 2 - 1.0
     right_x = ring_right + 1.0
     for net, y in bus_y.items():
-        c.box("met3", left_x - 0.3, y - BUS / 2, right_x, y + BUS / 2)
+        c.box("met3", left_x - 0.3, y - BUS / 2, right_x, y + BUS / 2, wires)
 
     # Run each track down from its highest unit to its bus.
     for (col, net), (low, high) in span.items():
@@ -455,7 +455,6 @@ def main():
     via2(c, left_x, bus_y["VSS"])
 
     # Bring each plate up to its bus: riser in a column, met1 jog, met2 up from the driver.
-    risers = []
     taken = []
     for d in drivers:
         net = d["plate"]
@@ -474,7 +473,6 @@ def main():
             if not clash:
                 break
         taken.append((rx, low - 0.3, high + 0.3))
-        risers.append(rx)
         c.box("met2", rx - 0.14, level - 0.16, rx + 0.14, bus_y[net] + 0.185)
         via2(c, rx, bus_y[net])
         via1(c, rx, level)
