@@ -8,7 +8,7 @@ TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout
+.PHONY: test unit logic-sim signoff channel cosim clean layout crossings
 
 test: unit logic-sim signoff
 
@@ -40,6 +40,14 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py
 	signoff run signoff/bh_hold.toml
+
+# each block's shortest bench once at the crossings outside the locked corners
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := track plate trip cmp_speed enc bias
+
+crossings:
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 --out build/crossings
 
 clean:
 	rm -rf build

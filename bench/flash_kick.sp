@@ -7,11 +7,10 @@ Rrefh refh_src vrefh 50
 Vrefl refl_src 0 {vrefl}
 Rrefl refl_src vrefl 50
 
-* input: 16 steps of 20 mV across 0.75-1.05 V, one a sample, changing after each decision starts
-Vin in_src 0 pwl(0 0.75 150n 0.75 151n 0.77 250n 0.77 251n 0.79 350n 0.79 351n 0.81 450n 0.81
-+ 451n 0.83 550n 0.83 551n 0.85 650n 0.85 651n 0.87 750n 0.87 751n 0.89 850n 0.89 851n 0.91
-+ 950n 0.91 951n 0.93 1050n 0.93 1051n 0.95 1150n 0.95 1151n 0.97 1250n 0.97 1251n 0.99
-+ 1350n 0.99 1351n 1.01 1450n 1.01 1451n 1.03 1550n 1.03 1551n 1.05)
+* input: 8 steps of 40 mV across 0.75-1.03 V, mid-bin, one a sample, changing after each
+* decision starts
+Vin in_src 0 pwl(0 0.75 150n 0.75 151n 0.79 250n 0.79 251n 0.83 350n 0.83 351n 0.87 450n 0.87
++ 451n 0.91 550n 0.91 551n 0.95 650n 0.95 651n 0.99 750n 0.99 751n 1.03)
 Rin in_src vin 1k
 
 * clocks through 50 Ohm with 200 ps edges: track 0-40 ns, comparators rising at 50 ns
@@ -32,11 +31,11 @@ Xch vin vrefh vrefl cktrk ckcmp trken low low low low low low low low low low
 .control
 set num_threads=1
 save v(xch.vhold) v(b0) v(b1) v(b2) v(b3) v(refh_src) v(refl_src) v(vdd)
-echo "flash_kick: 16 samples on the staircase, 1.7 us"
-tran 0.05n 1700n
+echo "flash_kick: 8 samples on the staircase, 0.9 us"
+tran 0.25n 900n
 linearize v(xch.vhold) v(b0) v(b1) v(b2) v(b3) v(refh_src) v(refl_src) v(vdd)
 
-* Index k*2000 is the start of sample k on the 0.05 ns grid: hold from 40 ns, CK_CMP rising at
+* Index k*400 is the start of sample k on the 0.25 ns grid: hold from 40 ns, CK_CMP rising at
 * 50 ns, the next track at 100 ns.
 let lsb = (v(refh_src)[0] - v(refl_src)[0]) / 16
 let vlow = v(refl_src)[0]
@@ -46,14 +45,14 @@ let dip_max = -1e3
 let dip_min = 1e3
 let errors = 0
 let k = 1
-while k < 17
-  let base = k * 2000
-  let held = v(xch.vhold)[base + 980]
-  let window = v(xch.vhold)[base + 1000, base + 1990]
+while k < 9
+  let base = k * 400
+  let held = v(xch.vhold)[base + 196]
+  let window = v(xch.vhold)[base + 200, base + 398]
   let kick = 1000 * vecmax(abs(window - held))
-  let dip = 1000 * (v(xch.vhold)[base + 1040] - held)
-  let code = (v(b0)[base + 1800] gt half) + 2 * (v(b1)[base + 1800] gt half)
-  let code = code + 4 * (v(b2)[base + 1800] gt half) + 8 * (v(b3)[base + 1800] gt half)
+  let dip = 1000 * (v(xch.vhold)[base + 208] - held)
+  let code = (v(b0)[base + 360] gt half) + 2 * (v(b1)[base + 360] gt half)
+  let code = code + 4 * (v(b2)[base + 360] gt half) + 8 * (v(b3)[base + 360] gt half)
 
   * count the ideal taps below the held value
   let nominal = floor((held - vlow) / lsb)

@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before design work began, by reading alone, against the specification.
 Each finding below names its failing case, its severity, the fix that the design carries and
 the bench or run that covers it. A second reading added R11 and one case that restates it
-(C1). No limit of the specification was eased for any of them.
+(C1). The first circuit was then reviewed by running it as a new user would and by reading its
+netlists and waveforms (R13-R18), and the repaired plan was read once more (R19-R23). No limit
+of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,83 @@ the bench or run that covers it. A second reading added R11 and one case that re
      - blocks a row
      - Already handled by the fix of R11.
      - As for R11
+   * - R13
+     - ``make channel`` with its defaults, and ``signoff run`` in any clone whose path has a
+       capital letter: ngspice lower-cases the netlist, the absolute d_cosim path with it, so
+       the sequencer starts with no ports ("mismatched XSPICE/co-simulator input counts:
+       13/0") and the channel fails at every corner.
+     - blocks CI and ``make channel``
+     - The deck names the compiled sequencer as cosim/bh_seq_cosim.vvp, relative to the run
+       folder, and the deck writer refuses any other path. The lock file that let one d_cosim
+       run start at a time treated a symptom of this and is gone. The run folder of
+       ``make channel`` names the row.
+     - Unit tests that write the deck for a mixed-case folder and run the sequencer there;
+       ``make channel`` with its defaults
+   * - R14
+     - tt: the fine step is 1.29 mV in the row at coarse level 0 and 1.65 mV at coarse level
+       15, because each input pair draws a charge from VHOLD that depends on its side of the
+       tap. The calibrated levels bow by about 0.26 LSB.
+     - blocks calibration
+     - FIX_R14
+     - ``plate`` bench (fine step at 0.76, 0.90 and 1.04 V, row step_linearity at 3 %)
+   * - R15
+     - ss_cold: the preamplifier tail relaxes for over 500 ns after the held value moves, so
+       VHOLD falls 55 mV over six cycles after a move to coarse level 15 and the row reads a
+       negative fine step.
+     - blocks calibration and four rows
+     - FIX_R15
+     - ``plate`` bench (row row_drift at 0.6 mV over 16 decisions), ``bias`` bench (rows
+       bias_startup and bias_spread), rows track_settle, startup, hold_ripple
+   * - R16
+     - ff_hot, VIN 1.8 V: the floating-latch bootstrap lifts its domain above VIN at turn-off,
+       2.31 V across a device and VBS of -2.30 V.
+     - blocks two rows
+     - FIX_R16
+     - ``track`` bench (stress per device type at VIN 0, 1.2 and 1.8 V)
+   * - R17
+     - A 2-core machine with a 120-minute limit: the run took 152 core-minutes before the
+       drawn core, the model and the flow were added.
+     - risks CI
+     - The trip search takes 8 steps over +-24 mV on a 1 ns TSTEP, the flash kick staircase a
+       0.25 ns TSTEP, and the hold bench sees ten 1 MHz ripple phases in one run. The budget
+       is 160 core-minutes in all.
+     - Bench times printed by ``make test`` after every sign-off run
+   * - R18
+     - A configuration named signoff/wip_*.toml was left out of CI by the Makefile, and two
+       ``make channel`` rows at one corner shared a run folder.
+     - minor
+     - Every configuration in signoff/ runs in CI, and the run folder names the row.
+     - ``make test``; ``make channel`` run folders
+   * - R19
+     - The 150 core-minute budget was not set from measured times. A plate run of 64
+       decisions after a coarse move would take about 20 minutes a corner.
+     - blocks CI
+     - The budget of 160 core-minutes is set line by line from printed bench times. The row
+       drift is judged over 16 decisions; ``make channel ROW=15`` runs the whole row outside
+       CI.
+     - Bench times printed by ``make test``
+   * - R20
+     - 80 model runs, each with a plate and a track transient, take about 26 minutes a sample.
+     - blocks CI and cal_error
+     - Each model run simulates only what fits in 15 s: DC trip points, an .ac of the hold
+       node and .noise. The row drift is left out of the model because row_drift bounds it.
+     - Not built yet: the model is pending.
+   * - R21
+     - ff_hot, VIN 1.8 V, in track: the relief NMOS of the usual bootstrap sees about
+       2.1-2.3 V from drain to source.
+     - blocks a row
+     - FIX_R21
+     - ``track`` bench (stress of the thick-oxide device against its own rating)
+   * - R22
+     - ss_hot and ff_hot: a plain self-biased generator rises about 25-30 % from typical at
+       125 C because res_high_po rises about 6 %.
+     - risks a row
+     - FIX_R22
+     - ``bias`` bench (row bias_spread at every corner, with mismatch samples)
+   * - R23
+     - ss_cold: a loop of an NMOS VGS and a regular PMOS VSG needs about 1.7 V at 1 uA and
+       does not start at 1.62 V.
+     - risks rows
+     - FIX_R23
+     - ``bias`` bench (start-up on 1 us and 100 us ramps, the VDD at which the tail comes
+       within 1 % at ss_cold)
