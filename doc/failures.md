@@ -120,3 +120,35 @@ compiled sequencer as cosim/bh_seq_cosim.vvp, relative to the run folder in whic
 and the deck writer refuses any other path. Four sequencer runs started together in
 mixed-case folders all worked without the lock (tests/cases/sequencer_alone.sp, run by hand
 here), so the lock is gone. A run whose log shows either message still fails.
+
+## Usual bootstrap: input dragged at the opening
+
+The first cut of the usual bootstrap (boost capacitor charged to VDD in hold, a connecting PMOS
+placing it across gate and VIN in track, the gate discharged through a thick-oxide relief NMOS
+in series with a clocked NMOS) switched every clocked device on TRKB at once, with a 4 um
+connecting PMOS. BOTTOM was pulled down while XMin and the switch were still on, VIN was dragged
+through 1 kOhm, and the pedestal was -110 mV at tt, VIN 0.6 V (a scratch deck of the switch and
+hold alone). A weak connecting PMOS, a strong gate discharge and a bottom-plate pull-down that
+starts only after the gate has fallen fixed it.
+
+## Connecting PMOS stuck on at ff_hot
+
+The keeper XMpkeep held PGATE low, so XMconn stayed on in hold and the switch gate stopped at
+0.82 V. A weaker keeper against a stronger discharge path fixed it.
+
+## Boost charge leaked at 125 C
+
+XMpoff at 2/0.15 um leaked BOOST into BOTTOM, the gate fell 42 mV over the long reference
+track, and the switch alone settled 0.62 mV short at ff_hot. XMpoff is now 0.42/0.3 um.
+
+## BOTTOM below VSS at the start of a track
+
+BOTTOM was released before the gate had risen and went to -0.25 V at VIN 0, tt, which put
+2.05 V across XMpon. TRKBD now falls slowly into a 53 fF MIM load.
+
+## Pedestal of the wide switch
+
+A 20 um switch gave a pedestal of -8 to -14 mV, and with the stronger boost its Ron had fallen
+to 76 Ohm. The switch is now 11 um (136 Ohm at ss_hot, VIN 1.2 V) and the compensation
+capacitor from TRKB to VHOLD is 12 fF. At 11 fF the INN pedestal difference was 3.47 mV at
+ff_hot, and 12 fF brings it to 2.61 mV (bench/track.sp, schematic).
