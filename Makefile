@@ -8,7 +8,7 @@ TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout
+.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw
 
 test: unit logic-sim signoff
 
@@ -36,10 +36,12 @@ signoff:
 channel:
 	$(PYTHON) -m bolsterhold.channel --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --row '$(ROW)'
 
-layout:
+layout: layout-draw
+	signoff run signoff/bh_hold.toml
+
+layout-draw:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py
-	signoff run signoff/bh_hold.toml
 
 clean:
 	rm -rf build

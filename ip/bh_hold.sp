@@ -93,15 +93,18 @@ Xc3_5 VHOLD PC3 bh_hold_u8
 Xc3_6 VHOLD PC3 bh_hold_u8
 
 * plate drivers
-Xdf0 F0 PF0 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 1 units
-Xdf1 F1 PF1 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 2 units
-Xdf2 F2 PF2 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 4 units
-Xdf3 F3 PF3 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 8 units
-Xdf4 F4 PF4 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 16 units
-Xdf5 F5 PF5 VREFH VDD VSS bh_hold_drive wn=0.42 wp=1 wi=0.42 $ 32 units
-Xdc0 C0 PC0 VREFH VDD VSS bh_hold_drive wn=0.42 wp=1 wi=0.42 $ 21 units
-Xdc1 C1 PC1 VREFH VDD VSS bh_hold_drive wn=0.5 wp=2 wi=0.42 $ 42 units
-Xdc2 C2 PC2 VREFH VDD VSS bh_hold_drive wn=1 wp=4 wi=0.42 $ 84 units
-Xdc3 C3 PC3 VREFH VDD VSS bh_hold_drive wn=2 wp=8 wi=0.84 $ 168 units
+* Size each pull-up with its bit's MIM. VHOLD keeps drifting by up to 0.26 mV/ns for 40 ns after
+* a coarse move (the comparator inputs relax), and that drift pushes a current through the MIM
+* which the driver's on-resistance turns into a plate error, so Ron times the MIM must stay near 2 ps.
+Xdf0 F0 PF0 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 1 unit: smallest, 0.01 mV at ss_cold
+Xdf1 F1 PF1 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 2 units: smallest
+Xdf2 F2 PF2 VREFH VDD VSS bh_hold_drive wn=0.42 wp=1.2 wi=0.42 $ 4 units: 68 fF of wire
+Xdf3 F3 PF3 VREFH VDD VSS bh_hold_drive wn=0.42 wp=2 wi=0.42 $ 8 units
+Xdf4 F4 PF4 VREFH VDD VSS bh_hold_drive wn=0.6 wp=4 wi=0.42 $ 16 units
+Xdf5 F5 PF5 VREFH VDD VSS bh_hold_drive wn=1.2 wp=6 wi=0.42 $ 32 units
+Xdc0 C0 PC0 VREFH VDD VSS bh_hold_drive wn=3 wp=20 wi=0.84 $ 21 units: moves with F and C at once
+Xdc1 C1 PC1 VREFH VDD VSS bh_hold_drive wn=2 wp=24 wi=0.84 $ 42 units
+Xdc2 C2 PC2 VREFH VDD VSS bh_hold_drive wn=4 wp=40 wi=1 $ 84 units
+Xdc3 C3 PC3 VREFH VDD VSS bh_hold_drive wn=8 wp=80 wi=1.5 $ 168 units: widest, 440 fF of wire
 
 .ends bh_hold

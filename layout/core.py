@@ -47,6 +47,7 @@ NWELL_NDIFF = 0.34     # difftap.9
 NWELL_SPACE = 1.27     # nwell.2a
 IMPLANT_ENC = 0.125    # nsd.5a, psd.5a
 LVTN_ENC = 0.18        # lvtn.4b
+FINGER_MAX = 10.0      # tallest output finger, to keep the driver row low
 
 
 def um(value):
@@ -238,10 +239,21 @@ def via3(c, x, y):
     c.square("via3", x, y, 0.2)
 
 
-# draw one plate driver; returns the plate point and the supply drops
+# draw one plate driver; returns the plate point and the right edge of its wells
+
+def fingers(width):
+    # Fold a wide output device into equal fingers no taller than FINGER_MAX.
+    count = math.ceil(width / FINGER_MAX - 1e-9)
+    while abs(width / count * 200 - round(width / count * 200)) > 1e-6:
+        count += 1
+    return count, round(width / count, 3)
+
 
 def driver(c, x, yt, d, rails):
-    wi, wn, wp = d["wi"], d["wn"], d["wp"]
+    wi = d["wi"]
+    n_count, wn = fingers(d["wn"])
+    p_count, wp = fingers(d["wp"])
+
     # Place the elements left to right with their implants.
     elements = []
     cursor = x + NWELL_ENC
@@ -257,14 +269,19 @@ def driver(c, x, yt, d, rails):
     cursor += 2 * SD + 0.15 + DIFF_SPACE
     elements.append(("ptap", cursor, cursor + TAP_W, TAP_H, "psdm"))
     cursor += TAP_W + DIFF_SPACE
-    mdn = (cursor, wn, 0.15)
-    elements.append(("mdn", cursor, cursor + 2 * SD + 0.15, wn, "nsdm"))
-    cursor += 2 * SD + 0.15 + NWELL_NDIFF
+    mdn = []
+    for _ in range(n_count):
+        mdn.append(cursor)
+        elements.append(("mdn", cursor, cursor + 2 * SD + 0.15, wn, "nsdm"))
+        cursor += 2 * SD + 0.15 + DIFF_SPACE
+    cursor += NWELL_NDIFF - DIFF_SPACE
     well_ref = cursor
     cursor += NWELL_ENC
-    mup = (cursor, wp, 0.35)
-    elements.append(("mup", cursor, cursor + 2 * SD + 0.35, wp, "psdm"))
-    cursor += 2 * SD + 0.35 + DIFF_SPACE
+    mup = []
+    for _ in range(p_count):
+        mup.append(cursor)
+        elements.append(("mup", cursor, cursor + 2 * SD + 0.35, wp, "psdm"))
+        cursor += 2 * SD + 0.35 + DIFF_SPACE
     elements.append(("ntap2", cursor, cursor + TAP_W, TAP_H, "nsdm"))
     cursor += TAP_W
     well_ref = (well_ref, cursor + NWELL_ENC)
@@ -278,7 +295,7 @@ def driver(c, x, yt, d, rails):
     # Draw the wells and the low-threshold mark.
     c.box("nwell", well_vdd[0], yt - max(2 * wi, TAP_H) - NWELL_ENC, well_vdd[1], yt + NWELL_ENC)
     c.box("nwell", well_ref[0], yt - max(wp, TAP_H) - NWELL_ENC, well_ref[1], yt + NWELL_ENC)
-    c.box("lvtn", mup[0] - LVTN_ENC, yt - wp - LVTN_ENC, mup[0] + 2 * SD + 0.35 + LVTN_ENC,
+    c.box("lvtn", mup[0] - LVTN_ENC, yt - wp - LVTN_ENC, mup[-1] + 2 * SD + 0.35 + LVTN_ENC,
           yt + LVTN_ENC)
 
     # Draw the devices and taps.
@@ -286,17 +303,18 @@ def driver(c, x, yt, d, rails):
     p_in = mos(c, mip[0], yt, mip[1], mip[2])
     n_in = mos(c, min_[0], yt, min_[1], min_[2])
     tap_vss = tap(c, elements[3][1], yt)
-    n_dn = mos(c, mdn[0], yt, mdn[1], mdn[2])
-    p_up = mos(c, mup[0], yt, mup[1], mup[2])
-    tap_ref = tap(c, elements[6][1], yt)
+    n_dn = [mos(c, left, yt, wn, 0.15) for left in mdn]
+    p_up = [mos(c, left, yt, wp, 0.35) for left in mup]
+    tap_ref = tap(c, elements[-1][1], yt)
 
     # Join the inverter drains and take BITB up to the output gates.
     bar_y = yt + 0.9
     bridge = lambda a, b: max(a["tops"][1][1], b["tops"][0][1], yt)
     c.box("met1", p_in["right"] - 0.145, yt - 0.37, n_in["left"] + 0.145, bridge(p_in, n_in))
     c.box("met1", n_in["left"] - 0.145, yt - 0.355, n_in["left"] + 0.145, bar_y + 0.15)
-    c.box("met1", n_in["left"] - 0.145, bar_y - 0.15, p_up["gate"][0] + 0.15, bar_y + 0.15)
-    for gate in (n_dn["gate"], p_up["gate"]):
+    c.box("met1", n_in["left"] - 0.145, bar_y - 0.15, p_up[-1]["gate"][0] + 0.15, bar_y + 0.15)
+    for device in n_dn + p_up:
+        gate = device["gate"]
         c.square("mcon", gate[0], gate[1], 0.17)
         c.box("met1", gate[0] - 0.15, gate[1] - 0.15, gate[0] + 0.15, bar_y + 0.15)
 
@@ -308,19 +326,22 @@ def driver(c, x, yt, d, rails):
     c.box("met1", bit_x - 0.15, gy - 0.165, bit_x + 0.15, gy + 0.165)
     c.label("met1", d["bit"], bit_x, gy)
 
-    # Join the output drains; the plate leaves on met2 from their bridge.
-    c.box("met1", n_dn["right"] - 0.145, yt - 0.37, p_up["left"] + 0.145, bridge(n_dn, p_up))
-    plate_x = snap((n_dn["right"] + p_up["left"]) / 2)
-    via1(c, plate_x, yt - 0.21)
+    # Join the output drains on a met2 strip; the plate leaves upwards from it.
+    drains = [device["right"] for device in n_dn] + [device["left"] for device in p_up]
+    for column in drains:
+        via1(c, column, yt - 0.21)
+    c.box("met2", drains[0] - 0.14, yt - 0.37, drains[-1] + 0.14, yt - 0.05)
+    plate_x = snap((n_dn[-1]["right"] + p_up[0]["left"]) / 2)
 
     # Drop the sources and taps to their rails.
-    drops = [(tap_vdd, "VDD"), (p_in["left"], "VDD"), (n_in["right"], "VSS"), (tap_vss, "VSS"),
-             (n_dn["left"], "VSS"), (p_up["right"], "VREFH"), (tap_ref, "VREFH")]
+    drops = [(tap_vdd, "VDD"), (p_in["left"], "VDD"), (n_in["right"], "VSS"), (tap_vss, "VSS")]
+    drops += [(device["left"], "VSS") for device in n_dn]
+    drops += [(device["right"], "VREFH") for device in p_up] + [(tap_ref, "VREFH")]
     for column, net in drops:
         y = rails[net]
         c.box("met1", column - 0.145, y - 0.16, column + 0.145, yt - 0.065)
         via1(c, column, y)
-    for device in (p_in, n_in, n_dn, p_up):
+    for device in [p_in, n_in] + n_dn + p_up:
         for column, (bottom, top) in zip((device["left"], device["right"]), device["tops"]):
             c.box("met1", column - 0.145, bottom, column + 0.145, max(top, yt - 0.065))
     return plate_x, cursor + NWELL_ENC
@@ -436,7 +457,7 @@ def main():
     jog_top = min(bus_y.values()) - 1.0
     levels = {d["plate"]: jog_top - k * JOG_PITCH for k, d in enumerate(drivers)}
     yt = min(levels.values()) - 2.0
-    deepest = max(max(d["wp"], d["wn"], 2 * d["wi"]) for d in drivers)
+    deepest = max(max(fingers(d["wp"])[1], fingers(d["wn"])[1], 2 * d["wi"]) for d in drivers)
     rail_top = yt - deepest - ENDCAP - 0.6
     rails = {"VSS": rail_top, "VDD": rail_top - 0.8, "VREFH": rail_top - 1.6}
     x = left_x + 1.2
