@@ -66,7 +66,7 @@ foreach plate pf0 pf1 pf2 pf3 pf4 pf5
   meas tran up find v(xhold.$plate) at=140n
   meas tran down find v(xhold.$plate) at=240n
   let error = 1000 * max(abs(rail140 - up), abs(down))
-  echo "plate $plate: $&error mV (rise $&up, fall $&down V)"
+  echo "plate $plate: $&error mV, at $&up V after the rise and $&down V after the fall"
   if error > worst
     let worst = error
   end
@@ -74,7 +74,7 @@ end
 meas tran up find v(xhold.pc0) at=240n
 meas tran down find v(xhold.pc0) at=340n
 let error = 1000 * max(abs(rail240 - up), abs(down))
-echo "plate pc0: $&error mV (rise $&up, fall $&down V)"
+echo "plate pc0: $&error mV, at $&up V after the rise and $&down V after the fall"
 if error > worst
   let worst = error
 end
@@ -82,7 +82,7 @@ foreach plate pc1 pc2 pc3
   meas tran up find v(xhold.$plate) at=340n
   meas tran down find v(xhold.$plate) at=440n
   let error = 1000 * max(abs(rail340 - up), abs(down))
-  echo "plate $plate: $&error mV (rise $&up, fall $&down V)"
+  echo "plate $plate: $&error mV, at $&up V after the rise and $&down V after the fall"
   if error > worst
     let worst = error
   end
