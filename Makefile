@@ -37,7 +37,12 @@ channel:
 	$(PYTHON) -m bolsterhold.channel --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --row '$(ROW)'
 
 layout: layout-draw
-	signoff run signoff/bh_hold.toml
+	@status=0; \
+	for config in signoff/bh_hold.toml signoff/bh_bootsw.toml; do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 layout-draw:
 	mkdir -p build/layout

@@ -23,8 +23,6 @@ XCcomp VHOLD TRKB sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ pedestal: 12 fF on 
 
 * boost capacitor, top plate (capm) on BOOST
 XCboost BOOST BOTTOM sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ boost: 14 x its load at ff_hot
-Cbottom BOTTOM VSS 12f $ wire estimate: met3 plate to substrate
-Cwell BOOST VSS 6f $ wire estimate: n-well and route of BOOST
 
 * charge the boost capacitor to VDD in hold
 XMtop VDD GATE BOOST BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge: BOOST to VDD within the hold

@@ -9,6 +9,8 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "ip", "bh_hold.sp")
 OUT = os.path.join(ROOT, "build", "layout", "bh_hold.gds")
+SWITCH = os.path.join(ROOT, "ip", "bh_bootsw.sp")
+SWITCH_OUT = os.path.join(ROOT, "build", "layout", "bh_bootsw.gds")
 
 # GDS layers of sky130A (libs.tech/klayout/tech/sky130A.map)
 LAYERS = {
@@ -16,8 +18,8 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met1.label": (68, 5), "met2.label": (69, 5), "met4.label": (71, 5),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
+    "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
 # MIM unit and array pitch
@@ -48,6 +50,14 @@ NWELL_SPACE = 1.27     # nwell.2a
 IMPLANT_ENC = 0.125    # nsd.5a, psd.5a
 LVTN_ENC = 0.18        # lvtn.4b
 FINGER_MAX = 10.0      # tallest output finger, to keep the driver row low
+
+# switch rules
+HV_SD = 0.4            # thick-oxide contacts further from the gate than the thin rule asks
+HVI_ENC = 0.33         # hvi around the thick-oxide diffusion
+HV_GAP = 0.8           # thick-oxide diffusion to any other diffusion
+SWITCH_FINGER_MAX = 12.0  # see draw_bootsw
+CH_PITCH = 0.8         # met3 channel tracks, 0.4 wide
+STUB_PITCH = 0.45      # met2 stubs, 0.28 wide
 
 
 def um(value):
@@ -178,10 +188,10 @@ def place(counts, px, py):
 
 # draw one MOS with its gate contact above the diffusion
 
-def mos(c, x0, yt, w, l):
-    x1 = x0 + 2 * SD + l
+def mos(c, x0, yt, w, l, sd=SD):
+    x1 = x0 + 2 * sd + l
     c.box("diff", x0, yt - w, x1, yt)
-    gx = x0 + SD + l / 2
+    gx = x0 + sd + l / 2
     pad = max(l, 0.33)                      # licon.8, licon.8a: 0.05 and 0.08 of poly
     lic_y = yt + PAD_GAP + 0.085
     c.box("poly", gx - l / 2, yt - w - ENDCAP, gx + l / 2, lic_y)
@@ -241,9 +251,9 @@ def via3(c, x, y):
 
 # draw one plate driver; returns the plate point and the right edge of its wells
 
-def fingers(width):
-    # Fold a wide output device into equal fingers no taller than FINGER_MAX.
-    count = math.ceil(width / FINGER_MAX - 1e-9)
+def fingers(width, tallest=FINGER_MAX):
+    # Fold a wide device into equal fingers no taller than tallest.
+    count = math.ceil(width / tallest - 1e-9)
     while abs(width / count * 200 - round(width / count * 200)) > 1e-6:
         count += 1
     return count, round(width / count, 3)
@@ -351,7 +361,7 @@ def snap(value):
     return round(value * 200) / 200
 
 
-def main():
+def draw_hold():
     counts, drivers = read_hold(SCHEMATIC)
     nets = sorted((n for n in counts if n != "VSS"),
                   key=lambda n: (0 if n.startswith("PC") else 1, -int(n[2:])))
@@ -510,6 +520,234 @@ def main():
     bbox = top.dbbox()
     print(f"bh_hold: {bbox.width():.2f} x {bbox.height():.2f} um, "
           f"{bbox.width() * bbox.height():.0f} um2, written to {os.path.relpath(OUT, ROOT)}")
+
+
+# read the switch
+
+def read_bootsw(path):
+    text = open(path).read().replace("\n+", " ")
+    body = re.search(r"^\.subckt bh_bootsw ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+    devices = []
+    for line in body.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        assert words[0].upper().startswith("X"), f"element {words[0]} cannot be drawn"
+        model = next(w for w in words if w.startswith("sky130_fd_pr__"))
+        sizes = dict(re.findall(r"(\w+)=([\d.]+)", line.split("$")[0]))
+        devices.append({"name": words[0], "nodes": words[1:words.index(model)], "model": model,
+                        "w": float(sizes["w"]), "l": float(sizes["l"])})
+    return body.group(1).split(), devices
+
+
+# draw the switch: one row of devices between two met3 channels, the MIMs below
+
+def draw_bootsw():
+    ports, devices = read_bootsw(SWITCH)
+    mims = [d for d in devices if "cap_mim" in d["model"]]
+    mosfets = [d for d in devices if "cap_mim" not in d["model"]]
+    wells = []
+    for d in mosfets:
+        if "pfet" in d["model"] and d["nodes"][3] not in wells:
+            wells.append(d["nodes"][3])
+
+    # Build the row: the first n-well, the thin NMOS between substrate taps, the thick NMOS,
+    # then the other n-wells. Fold a device only above SWITCH_FINGER_MAX, because the models'
+    # narrow-width terms made XMsw drawn as four 2.75 um fingers 8 % more resistive than the
+    # schematic's single 11 um device.
+    row = []
+    def add(kind, gap, **item):
+        row.append(dict(kind=kind, gap=gap, **item))
+    def add_device(d, gap):
+        count, w = fingers(d["w"], SWITCH_FINGER_MAX)
+        hv = "g5v0d10v5" in d["model"]
+        for k in range(count):
+            add("mos", gap if k == 0 else (0.4 if hv else DIFF_SPACE), device=d, w=w, hv=hv,
+                implant="psdm" if "pfet" in d["model"] else "nsdm")
+    def add_well(well, gap):
+        start = len(row)
+        add("tap", gap, net=well, implant="nsdm")
+        for d in mosfets:
+            if "pfet" in d["model"] and d["nodes"][3] == well:
+                add_device(d, DIFF_SPACE)
+        groups.append((well, start, len(row)))
+    groups = []
+    add_well(wells[0], 0)
+    add("tap", NWELL_ENC + NWELL_NDIFF + 0.1, net="VSS", implant="psdm")
+    for d in mosfets:
+        if "nfet_01v8" in d["model"]:
+            add_device(d, DIFF_SPACE)
+    add("tap", DIFF_SPACE, net="VSS", implant="psdm")
+    for d in mosfets:
+        if "g5v0d10v5" in d["model"]:
+            add_device(d, HV_GAP)
+    add("tap", HV_GAP, net="VSS", implant="psdm")
+    for well in wells[1:]:
+        add_well(well, NWELL_ENC + NWELL_NDIFF + 0.1)
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bh_bootsw")
+    c = Cell(layout, top)
+
+    # Place the row from x = 0, its diffusions hanging from yt.
+    yt = 0.0
+    x = 0.0
+    for item in row:
+        item["x0"] = snap(x + item["gap"])
+        if item["kind"] == "tap":
+            item["x1"] = item["x0"] + TAP_W
+            item["h"] = TAP_H
+        else:
+            sd = HV_SD if item["hv"] else SD
+            item["x1"] = item["x0"] + 2 * sd + item["device"]["l"]
+            item["h"] = item["w"]
+        x = item["x1"]
+    deepest = max(item["h"] for item in row)
+
+    # Draw the implants, split halfway between neighbours.
+    for k, item in enumerate(row):
+        lo = item["x0"] - IMPLANT_ENC if k == 0 else (row[k - 1]["x1"] + item["x0"]) / 2
+        hi = item["x1"] + IMPLANT_ENC if k == len(row) - 1 else (item["x1"] + row[k + 1]["x0"]) / 2
+        c.box(item["implant"], snap(lo), yt - item["h"] - IMPLANT_ENC, snap(hi), yt + IMPLANT_ENC)
+
+    # Draw the wells and the thick-oxide mark.
+    for well, start, end in groups:
+        items = row[start:end]
+        c.box("nwell", items[0]["x0"] - NWELL_ENC, yt - max(i["h"] for i in items) - NWELL_ENC,
+              items[-1]["x1"] + NWELL_ENC, yt + NWELL_ENC)
+    hv = [i for i in row if i["kind"] == "mos" and i["hv"]]
+    if hv:
+        c.box("hvi", hv[0]["x0"] - HVI_ENC, yt - max(i["h"] for i in hv) - HVI_ENC,
+              hv[-1]["x1"] + HVI_ENC, yt + 0.9)
+
+    # Draw the devices and taps; collect the terminals, gates above and columns below.
+    upper, lower = [], []
+    for item in row:
+        if item["kind"] == "tap":
+            tx = tap(c, item["x0"], yt)
+            lower.append((tx, yt - TAP_H / 2, item["net"]))
+            continue
+        d = item["device"]
+        m = mos(c, item["x0"], yt, item["w"], d["l"], HV_SD if item["hv"] else SD)
+        c.square("mcon", m["gate"][0], m["gate"][1], 0.17)
+        upper.append((m["gate"][0], m["gate"][1], d["nodes"][1]))
+        for column, (bottom, top_) in zip((m["left"], m["right"]), m["tops"]):
+            lower.append((column, (bottom + top_) / 2, None))
+        lower[-2] = (lower[-2][0], lower[-2][1], d["nodes"][0])
+        lower[-1] = (lower[-1][0], lower[-1][1], d["nodes"][2])
+
+    # Lay the channel tracks, the nets both channels need first.
+    up_nets = sorted({n for _, _, n in upper})
+    low_nets = sorted({n for _, _, n in lower} | {n for m in mims for n in m["nodes"]})
+    both = [n for n in up_nets if n in low_nets]
+    up_order = both + [n for n in up_nets if n not in both]
+    # Keep the nets of the MIM bottom plates lowest, so that their stubs cross no other stub.
+    bottoms = sorted({m["nodes"][1] for m in mims})
+    low_order = [n for n in both if n not in bottoms]
+    low_order += [n for n in low_nets if n not in low_order and n not in bottoms] + bottoms
+    up_base = yt + 1.5
+    low_base = yt - deepest - ENDCAP - 0.8
+    up_y = {n: up_base + k * CH_PITCH for k, n in enumerate(up_order)}
+    low_y = {n: low_base - k * CH_PITCH for k, n in enumerate(low_order)}
+    extent = {}
+    def reach(key, x_):
+        lo, hi = extent.get(key, (x_, x_))
+        extent[key] = (min(lo, x_), max(hi, x_))
+
+    # Run a met2 stub from each terminal to its track.
+    for gx, gy, net in upper:
+        via1(c, gx, gy)
+        c.box("met2", gx - 0.14, gy - 0.16, gx + 0.14, up_y[net] + 0.185)
+        via2(c, gx, up_y[net])
+        reach(("up", net), gx)
+    stubs = []
+    for sx, sy, net in lower:
+        via1(c, sx, sy)
+        c.box("met2", sx - 0.14, low_y[net] - 0.185, sx + 0.14, sy + 0.16)
+        via2(c, sx, low_y[net])
+        reach(("low", net), sx)
+        stubs.append((sx, low_y[net] - 0.4, sy + 0.4, net))
+
+    # Link each net of both channels at the end of the row nearer its terminals.
+    left = row[0]["x0"] - NWELL_ENC - 0.8
+    right = row[-1]["x1"] + NWELL_ENC + 0.8
+    middle = (left + right) / 2
+    sides = {"left": [], "right": []}
+    for net in both:
+        xs = [t[0] for t in upper + lower if t[2] == net]
+        sides["right" if sum(xs) / len(xs) > middle else "left"].append(net)
+    for side, nets in sides.items():
+        for k, net in enumerate(nets):
+            lx = left - k * 0.6 if side == "left" else right + k * 0.6
+            c.box("met2", lx - 0.14, low_y[net] - 0.185, lx + 0.14, up_y[net] + 0.185)
+            stubs.append((lx, low_y[net] - 0.4, up_y[net] + 0.4, net))
+            via2(c, lx, low_y[net])
+            via2(c, lx, up_y[net])
+            reach(("up", net), lx)
+            reach(("low", net), lx)
+
+    # Place the MIMs below the lower channel, ordered by where their top plates' nets run.
+    def nearest(spots, net):
+        lo, hi = extent.get(("low", net), (middle, middle))
+        return sorted(spots, key=lambda x_: max(lo - x_, x_ - hi, 0))
+    mim_top = min(low_y.values()) - 0.2 - PLATE_SPACE
+    mx = left - max(len(sides["left"]) - 1, 0) * 0.6
+    for m in sorted(mims, key=lambda m: sum(extent.get(("low", m["nodes"][0]), (middle, middle)))):
+        w, l = m["w"], m["l"]
+        tab = 1.0
+        cx0, cy1 = mx + 0.14, mim_top - tab
+        c.box("capm", cx0, cy1 - l, cx0 + w, cy1)
+        c.box("met3", mx, cy1 - l - 0.14, cx0 + w + 0.14, mim_top)
+        c.box("met4", cx0, cy1 - l, cx0 + w, cy1)
+        count_x = int((w - 0.48) // 0.8) + 1          # capm.4: 0.14 around each via3
+        count_y = int((l - 0.48) // 0.8) + 1
+        for i in range(count_x):
+            for j in range(count_y):
+                vx = cx0 + w / 2 + (i - (count_x - 1) / 2) * 0.8
+                vy = cy1 - l / 2 + (j - (count_y - 1) / 2) * 0.8
+                via3(c, snap(vx), snap(vy))
+        top_net, bottom_net = m["nodes"]
+        # Bring the top plate up on met4 to its track.
+        sx = nearest([snap(cx0 + 0.5), snap(cx0 + w - 0.5)], top_net)[0]
+        c.box("met4", sx - 0.3, cy1 - 0.5, sx + 0.3, low_y[top_net] + 0.3)
+        via3(c, sx, low_y[top_net])
+        reach(("low", top_net), sx)
+        # Bring the bottom plate up on a met2 stub that misses every other stub.
+        by = mim_top - 0.5
+        clear = lambda x_: not any(abs(x_ - ox) < STUB_PITCH and by - 0.4 <= ohi
+                                   and low_y[bottom_net] + 0.4 >= olo
+                                   for ox, olo, ohi, onet in stubs)
+        spots = [snap(cx0 + w - 0.2 - k * 0.05) for k in range(int((w - 0.1) / 0.05))]
+        bx = next(x_ for x_ in nearest(spots, bottom_net) if clear(x_))
+        c.box("met2", bx - 0.14, by - 0.185, bx + 0.14, low_y[bottom_net] + 0.185)
+        via2(c, bx, by)
+        via2(c, bx, low_y[bottom_net])
+        reach(("low", bottom_net), bx)
+        stubs.append((bx, by - 0.4, low_y[bottom_net] + 0.4, bottom_net))
+        mx = cx0 + w + 0.14 + PLATE_SPACE
+
+    # Draw the tracks and label the ports.
+    labelled = set()
+    for (side, net), (lo, hi) in extent.items():
+        y = (up_y if side == "up" else low_y)[net]
+        c.box("met3", snap(lo - 0.3), y - 0.2, snap(hi + 0.3), y + 0.2)
+        if net in ports and net not in labelled:
+            c.label("met3", net, snap(lo), y)
+            labelled.add(net)
+    assert labelled == set(ports), set(ports) - labelled
+
+    os.makedirs(os.path.dirname(SWITCH_OUT), exist_ok=True)
+    layout.write(SWITCH_OUT)
+    bbox = top.dbbox()
+    print(f"bh_bootsw: {len(mosfets)} transistors, {len(mims)} MIMs, {bbox.width():.2f} x "
+          f"{bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, written to "
+          f"{os.path.relpath(SWITCH_OUT, ROOT)}")
+
+
+def main():
+    draw_hold()
+    draw_bootsw()
 
 
 if __name__ == "__main__":
