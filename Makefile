@@ -8,7 +8,7 @@ TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout crossings
+.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw crossings
 
 test: unit logic-sim signoff
 
@@ -36,10 +36,17 @@ signoff:
 channel:
 	$(PYTHON) -m bolsterhold.channel --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --row '$(ROW)'
 
-layout:
+layout: layout-draw
+	@status=0; \
+	for config in signoff/bh_hold.toml signoff/bh_bootsw.toml; do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+layout-draw:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py
-	signoff run signoff/bh_hold.toml
 
 # each block's shortest bench once at the crossings outside the locked corners
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
