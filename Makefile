@@ -23,7 +23,7 @@ logic-sim:
 cosim:
 	sh scripts/build_cosim.sh build/cosim
 
-signoff:
+signoff: layout-draw
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
