@@ -152,3 +152,36 @@ A 20 um switch gave a pedestal of -8 to -14 mV, and with the stronger boost its 
 to 76 Ohm. The switch is now 11 um (136 Ohm at ss_hot, VIN 1.2 V) and the compensation
 capacitor from TRKB to VHOLD is 12 fF. At 11 fF the INN pedestal difference was 3.47 mV at
 ff_hot, and 12 fF brings it to 2.61 mV (bench/track.sp, schematic).
+
+## Layout of the hold block
+
+The first drawings of bh_hold (layout/core.py) failed Magic and KLayout DRC twice. A met1 drain
+bridge ended below the top of its drain column and left a 0.12 um notch beside the plate's via
+pad (met1.2), so each bridge now reaches the higher column top. A riser placed 0.07 um from its
+plate's own met2 track merged two via1 cuts into one long cut (via.1a_b), so a riser now sits
+exactly on the plate's track or at least 0.5 um away. The first grid chooser left 18 spare
+cells, which did not fit on the bottom row where the spare dummies must sit for the VHOLD
+straps to reach the top; only grids whose spares fit on half the bottom row are now taken. PC0
+has an odd unit count, and its lone unit was first paired with another bit's unit, which moved
+PC1's centroid by 2.4 um. The lone unit now goes to the first pair of its group, and its mirror
+cell to Ch.
+
+## Plate settling on the drawn arrays
+
+On the extracted bh_hold the worst plate was 0.144 mV from its rail 40 ns after a move at tt,
+against 0.05 mV, and 0.54 mV at ss_cold (plate bench, the first comparator front end). The drawn
+plate wiring was 5 to 190 times the schematic's estimates (PC3 about 440 fF, PF0 29 fF), PC0's
+1 um pull-up was too weak for its 21 units, and the comparator inputs of that front end let
+VHOLD drift after a coarse move, which drove a current through every MIM into the driver's
+on-resistance. Each pull-up is now sized with its bit's capacitance (Ron times the bit's MIM
+under about 0.15 ns) and drawn as fingers of at most 10 um. The worst plate is then 0.026 mV at
+ss_cold (extracted bh_hold and bh_bootsw). The block's own bench (bench/hold_array.sp, row
+array_plate_settle) shows at most 0.003 mV, because it has no comparators on VHOLD.
+
+## On-resistance of the drawn switch
+
+The first drawn bh_bootsw had 165 Ohm at ss_hot against 138 Ohm on the schematic. Its 11 um
+switch was drawn as four 2.75 um fingers, which the models' narrow-width terms make about 8 %
+weaker, and the wiring on BOOST and GATE was above its estimate. Devices are now folded only
+above 12 um, and the routing sits near each net's terminals, which gives 144.4 Ohm (bench
+bootsw_ron, extracted, ss_hot).
