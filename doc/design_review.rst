@@ -125,21 +125,29 @@ of the specification was eased for any of them.
        15, because each input pair draws a charge from VHOLD that depends on its side of the
        tap. The calibrated levels bow by about 0.26 LSB.
      - blocks calibration
-     - FIX_R14
+     - Each comparator input drives its own NMOS lvt follower, with its body on its source and
+       its own sink from NB, ahead of the preamplifier pair. The charge an input takes then
+       follows its own level alone, and the pair's steering no longer reaches VHOLD. Ch grew to
+       416 units to keep Csum.
      - ``plate`` bench (fine step at 0.76, 0.90 and 1.04 V, row step_linearity at 3 %)
    * - R15
      - ss_cold: the preamplifier tail relaxes for over 500 ns after the held value moves, so
        VHOLD falls 55 mV over six cycles after a move to coarse level 15 and the row reads a
        negative fine step.
      - blocks calibration and four rows
-     - FIX_R15
+     - One shared generator, bh_bias, referred to VSS with its own start-up circuit, sets NB
+       for every comparator, decoupled at each one. No coupling capacitor stores charge on a
+       tail.
      - ``plate`` bench (row row_drift at 0.6 mV over 16 decisions), ``bias`` bench (rows
        bias_startup and bias_spread), rows track_settle, startup, hold_ripple
    * - R16
      - ff_hot, VIN 1.8 V: the floating-latch bootstrap lifts its domain above VIN at turn-off,
        2.31 V across a device and VBS of -2.30 V.
      - blocks two rows
-     - FIX_R16
+     - bh_bootsw is the usual bootstrap: the boost capacitor charges to VDD in hold, a
+       connecting PMOS puts it across gate and VIN in track, and the gate discharges through a
+       relief NMOS with its gate at VDD in series with a clocked NMOS. A slow bottom-plate
+       release and a 12 fF compensation capacitor keep the pedestal and BOTTOM in range.
      - ``track`` bench (stress per device type at VIN 0, 1.2 and 1.8 V)
    * - R17
      - A 2-core machine with a 120-minute limit: the run took 152 core-minutes before the
@@ -173,18 +181,24 @@ of the specification was eased for any of them.
      - ff_hot, VIN 1.8 V, in track: the relief NMOS of the usual bootstrap sees about
        2.1-2.3 V from drain to source.
      - blocks a row
-     - FIX_R21
+     - The relief device is a thick-oxide nfet_g5v0d10v5 (8/0.5 um), judged against the
+       kit's 5 V gate rating on every terminal pair and its body; every 1.8 V device keeps the
+       1.98 V rule.
      - ``track`` bench (stress of the thick-oxide device against its own rating)
    * - R22
      - ss_hot and ff_hot: a plain self-biased generator rises about 25-30 % from typical at
        125 C because res_high_po rises about 6 %.
      - risks a row
-     - FIX_R22
+     - bh_bias sums a PTAT current from a weak-inversion beta multiplier and a CTAT current
+       (a diode's VGS over a res_high_po outside the loop). Each tail mirror uses one
+       geometry on both sides, so the ratio holds at every corner.
      - ``bias`` bench (row bias_spread at every corner, with mismatch samples)
    * - R23
      - ss_cold: a loop of an NMOS VGS and a regular PMOS VSG needs about 1.7 V at 1 uA and
        does not start at 1.62 V.
      - risks rows
-     - FIX_R23
+     - The generator's mirror and start-up path are pfet_01v8_lvt, so the loop holds one VGS
+       and one VSG. The start-up senses the loop with a strong lvt NMOS against a weak lvt
+       pull-up.
      - ``bias`` bench (start-up on 1 us and 100 us ramps, the VDD at which the tail comes
        within 1 % at ss_cold)
