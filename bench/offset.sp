@@ -48,7 +48,7 @@ Xloadqb qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(inp) v(vr8) v(q)
-echo "offset: binary search of INP around tap 8, 11 steps over +-32 mV"
+echo "offset: binary search of INP around tap 8, 9 steps over +-32 mV"
 
 * start with the bracket in mV of the INP source against the tap
 set low = -32
@@ -59,17 +59,18 @@ set count_low = 0
 set count_high = 0
 set step = 1
 
-repeat 11
+repeat 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vstep = $middle
+  * A 1 ns TSTEP lets the step control resolve the decision; 0.1 ns took about three times as long
   reset
-  tran 0.1n 92n
+  tran 1n 92n
   linearize v(inp) v(vr8) v(q)
 
   * read the held inputs just before CLK rises, and Q late in the decision
-  let held = 1000 * (v(inp)[495] - v(vr8)[495])
-  let decision = v(q)[900]
+  let held = 1000 * (v(inp)[49] - v(vr8)[49])
+  let decision = v(q)[90]
   set held = "$&held"
   if decision gt 0.8
     set high = $middle
