@@ -12,7 +12,7 @@ XMinvp TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMdly1n TRKD TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay: minimum, fast fall at the opening
 XMdly1p TRKD TRKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay: rise matched to fall
 XMdly2n TRKBD TRKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay: slow fall, XMbot off after GATE rises
-XMdly2p TRKBD TRKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay: small, its turn-off kicks TRKBD above VDD
+XMdly2p TRKBD TRKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay: small, less kick on TRKBD above VDD at the track start
 XCtrkbd TRKBD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ delay: 53 fF holds TRKBD against the swing of BOTTOM
 
 * sampling switch, bulk on VSS
