@@ -185,3 +185,29 @@ switch was drawn as four 2.75 um fingers, which the models' narrow-width terms m
 weaker, and the wiring on BOOST and GATE was above its estimate. Devices are now folded only
 above 12 um, and the routing sits near each net's terminals, which gives 144.4 Ohm (bench
 bootsw_ron, extracted, ss_hot).
+
+## Device stress of the usual bootstrap at ff_hot
+
+The usual bootstrap keeps every 1.8 V device within VDD in steady state, but at ff_hot VDD is
+1.98 V, equal to the stress limit, so any edge that kicks a node past a rail fails the row. The
+track bench (schematic) gave 2.081 V at ff_hot on the first cut: XMbot at 2.081 V because BOTTOM
+dips below VSS while the boosted nodes collapse, devices on the boosted nodes at 2.00-2.03 V at
+their edges, the internal clock devices at 2.017-2.030 V, and the input inverter at 2.035 V
+because the kit's and2_1 output TRK undershoots VSS. Four attempts followed, each at ff_hot:
+
+1. An extra NMOS on TRKB holding BOTTOM at the opening, with XMdly2p cut to 0.84 um: 2.071 V.
+   BOTTOM's dip at the opening fell from -254 to -73 mV, and the worst device moved to XMbot at
+   the track start.
+2. Attempt 1 with a 2 kOhm res_high_po ahead of the input inverter: 2.069 V. The lighter TRK
+   load let the and2 kick further, and XMinvn rose to 2.045 V.
+3. Attempt 1 with XMbot at 4 um: 2.039 V, but holding BOTTOM while the connecting PMOS was still
+   on drained the boost capacitor, so the pedestal rose to 5.3 mV and the INN pedestal
+   difference to 5.4 mV. Reverted.
+4. XMbot at 4 um and XMdly2p at 0.84 um alone: 2.039 V with every other ff_hot figure met. This
+   is the design now.
+
+The and2_1 alone, driven as in the bench at ff_hot, undershoots VSS by 51, 17, 5.6 and 1.9 mV
+and overshoots VDD by 74, 19, 6 and 2 mV into loads of 5, 30, 100 and 300 fF, so the inverter
+that takes TRK sees more than 1.98 V for any load the switch can present. The remaining kicks of
+20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail. The row stays
+open at ff_hot with 2.039 V as its best figure, and it is met at tt, ss_cold and ss_hot.
