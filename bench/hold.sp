@@ -97,10 +97,10 @@ reset
 tran 0.5n 1091n
 linearize v(vhold)
 let difference = abs(v(vhold) - $referenceplot$suffix)
-let const.worst1 = 0
-let const.settled1 = 0
-let const.worst10 = 0
-let const.settled10 = 0
+set worst1 = 0
+set settled1 = 0
+set worst10 = 0
+set settled10 = 0
 let k = 1
 while k le 10
   let window = (time ge (k * 100n + 41n)) * (time le (k * 100n + 91n))
@@ -109,8 +109,12 @@ while k le 10
   let settled = 1000 * vecmax(outside * difference)
   let phase = 36 * (k - 1)
   echo "hold: 1 MHz, sample $&k at $&phase degrees: $&shift mV, $&settled mV outside the decision edge"
-  let const.worst1 = max(const.worst1, shift)
-  let const.settled1 = max(const.settled1, settled)
+  if shift gt $worst1
+    set worst1 = "$&shift"
+  end
+  if settled gt $settled1
+    set settled1 = "$&settled"
+  end
   let k = k + 1
 end
 
@@ -134,14 +138,17 @@ foreach target 0 90 180 270
   let shift = 1000 * vecmax(window * difference)
   let settled = 1000 * vecmax(outside * difference)
   echo "hold: 10 MHz, phase $target: $&shift mV, $&settled mV outside the decision edge"
-  let const.worst10 = max(const.worst10, shift)
-  let const.settled10 = max(const.settled10, settled)
+  if shift gt $worst10
+    set worst10 = "$&shift"
+  end
+  if settled gt $settled10
+    set settled10 = "$&settled"
+  end
 end
 
-setplot const
-echo "ripple_shift_mv = $&worst1"
-echo "ripple10_shift_mv = $&worst10"
-echo "ripple_shift_settled_mv = $&settled1"
-echo "ripple10_shift_settled_mv = $&settled10"
+echo "ripple_shift_mv = $worst1"
+echo "ripple10_shift_mv = $worst10"
+echo "ripple_shift_settled_mv = $settled1"
+echo "ripple10_shift_settled_mv = $settled10"
 .endc
 .end
