@@ -41,7 +41,8 @@ XLADDER refh refl ts vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr1
 + bh_ladder
 
 * comparator and its encoder load
-XCMP inp_cmp vr8 clk q qb vdd 0 bh_cmp
+Xbias nb vdd 0 bh_bias
+XCMP inp_cmp vr8 clk nb q qb vdd 0 bh_cmp
 Xloadq q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_1
 Xloadqb qb 0 0 vdd vdd qb_load sky130_fd_sc_hd__inv_1
 

@@ -52,21 +52,22 @@ Cvhold vhold 0 15f
 * ladder and the 15 comparator inputs
 Xladder vrefh vrefl tapclk vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr14 vr15
 + vdd 0 bh_ladder
-Xcmp1 vhold vr1 cmpclk q1 qb1 vdd 0 bh_cmp
-Xcmp2 vhold vr2 cmpclk q2 qb2 vdd 0 bh_cmp
-Xcmp3 vhold vr3 cmpclk q3 qb3 vdd 0 bh_cmp
-Xcmp4 vhold vr4 cmpclk q4 qb4 vdd 0 bh_cmp
-Xcmp5 vhold vr5 cmpclk q5 qb5 vdd 0 bh_cmp
-Xcmp6 vhold vr6 cmpclk q6 qb6 vdd 0 bh_cmp
-Xcmp7 vhold vr7 cmpclk q7 qb7 vdd 0 bh_cmp
-Xcmp8 vhold vr8 cmpclk q8 qb8 vdd 0 bh_cmp
-Xcmp9 vhold vr9 cmpclk q9 qb9 vdd 0 bh_cmp
-Xcmp10 vhold vr10 cmpclk q10 qb10 vdd 0 bh_cmp
-Xcmp11 vhold vr11 cmpclk q11 qb11 vdd 0 bh_cmp
-Xcmp12 vhold vr12 cmpclk q12 qb12 vdd 0 bh_cmp
-Xcmp13 vhold vr13 cmpclk q13 qb13 vdd 0 bh_cmp
-Xcmp14 vhold vr14 cmpclk q14 qb14 vdd 0 bh_cmp
-Xcmp15 vhold vr15 cmpclk q15 qb15 vdd 0 bh_cmp
+Xbias nb vdd 0 bh_bias
+Xcmp1 vhold vr1 cmpclk nb q1 qb1 vdd 0 bh_cmp
+Xcmp2 vhold vr2 cmpclk nb q2 qb2 vdd 0 bh_cmp
+Xcmp3 vhold vr3 cmpclk nb q3 qb3 vdd 0 bh_cmp
+Xcmp4 vhold vr4 cmpclk nb q4 qb4 vdd 0 bh_cmp
+Xcmp5 vhold vr5 cmpclk nb q5 qb5 vdd 0 bh_cmp
+Xcmp6 vhold vr6 cmpclk nb q6 qb6 vdd 0 bh_cmp
+Xcmp7 vhold vr7 cmpclk nb q7 qb7 vdd 0 bh_cmp
+Xcmp8 vhold vr8 cmpclk nb q8 qb8 vdd 0 bh_cmp
+Xcmp9 vhold vr9 cmpclk nb q9 qb9 vdd 0 bh_cmp
+Xcmp10 vhold vr10 cmpclk nb q10 qb10 vdd 0 bh_cmp
+Xcmp11 vhold vr11 cmpclk nb q11 qb11 vdd 0 bh_cmp
+Xcmp12 vhold vr12 cmpclk nb q12 qb12 vdd 0 bh_cmp
+Xcmp13 vhold vr13 cmpclk nb q13 qb13 vdd 0 bh_cmp
+Xcmp14 vhold vr14 cmpclk nb q14 qb14 vdd 0 bh_cmp
+Xcmp15 vhold vr15 cmpclk nb q15 qb15 vdd 0 bh_cmp
 
 * Resolve the sub-millivolt figures: the default reltol of 1e-3 leaves about 1 mV of error on a
 * 1 V node.

@@ -96,21 +96,22 @@ XI15 src15 inp15 ts tsb 0 trip_input
 * ladder and flash
 XLADDER refh refl ts vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr14 vr15 vdd 0
 + bh_ladder
-XCMP1 inp1 vr1 clk q1 qb1 vdd 0 bh_cmp
-XCMP2 inp2 vr2 clk q2 qb2 vdd 0 bh_cmp
-XCMP3 inp3 vr3 clk q3 qb3 vdd 0 bh_cmp
-XCMP4 inp4 vr4 clk q4 qb4 vdd 0 bh_cmp
-XCMP5 inp5 vr5 clk q5 qb5 vdd 0 bh_cmp
-XCMP6 inp6 vr6 clk q6 qb6 vdd 0 bh_cmp
-XCMP7 inp7 vr7 clk q7 qb7 vdd 0 bh_cmp
-XCMP8 inp8 vr8 clk q8 qb8 vdd 0 bh_cmp
-XCMP9 inp9 vr9 clk q9 qb9 vdd 0 bh_cmp
-XCMP10 inp10 vr10 clk q10 qb10 vdd 0 bh_cmp
-XCMP11 inp11 vr11 clk q11 qb11 vdd 0 bh_cmp
-XCMP12 inp12 vr12 clk q12 qb12 vdd 0 bh_cmp
-XCMP13 inp13 vr13 clk q13 qb13 vdd 0 bh_cmp
-XCMP14 inp14 vr14 clk q14 qb14 vdd 0 bh_cmp
-XCMP15 inp15 vr15 clk q15 qb15 vdd 0 bh_cmp
+Xbias nb vdd 0 bh_bias
+XCMP1 inp1 vr1 clk nb q1 qb1 vdd 0 bh_cmp
+XCMP2 inp2 vr2 clk nb q2 qb2 vdd 0 bh_cmp
+XCMP3 inp3 vr3 clk nb q3 qb3 vdd 0 bh_cmp
+XCMP4 inp4 vr4 clk nb q4 qb4 vdd 0 bh_cmp
+XCMP5 inp5 vr5 clk nb q5 qb5 vdd 0 bh_cmp
+XCMP6 inp6 vr6 clk nb q6 qb6 vdd 0 bh_cmp
+XCMP7 inp7 vr7 clk nb q7 qb7 vdd 0 bh_cmp
+XCMP8 inp8 vr8 clk nb q8 qb8 vdd 0 bh_cmp
+XCMP9 inp9 vr9 clk nb q9 qb9 vdd 0 bh_cmp
+XCMP10 inp10 vr10 clk nb q10 qb10 vdd 0 bh_cmp
+XCMP11 inp11 vr11 clk nb q11 qb11 vdd 0 bh_cmp
+XCMP12 inp12 vr12 clk nb q12 qb12 vdd 0 bh_cmp
+XCMP13 inp13 vr13 clk nb q13 qb13 vdd 0 bh_cmp
+XCMP14 inp14 vr14 clk nb q14 qb14 vdd 0 bh_cmp
+XCMP15 inp15 vr15 clk nb q15 qb15 vdd 0 bh_cmp
 
 * encoder as the load of the latches
 XENC q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 b0 b1 b2 b3 vdd 0 bh_enc

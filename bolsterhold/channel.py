@@ -16,7 +16,7 @@ from bolsterhold import estimate, measure
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A/libs.tech/combined"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LEAVES = ("bh_bootsw", "bh_hold", "bh_ladder", "bh_cmp", "bh_enc")
+LEAVES = ("bh_bootsw", "bh_hold", "bh_ladder", "bh_bias", "bh_cmp", "bh_enc")
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_CAPACITOR = {"tt": ("typical", "typical"), "ss": ("high", "high"),

@@ -36,24 +36,27 @@ XHOLD VHOLD PC0 PC1 PC2 PC3 PF0 PF1 PF2 PF3 PF4 PF5 VREFH VDD VSS bh_hold
 CVHOLD VHOLD VSS 15f
 * wire estimate: VHOLD on met4 from the array to 15 comparator inputs, about 250 um
 
+* comparator bias
+XBIAS NB VDD VSS bh_bias
+
 * ladder and flash
 XLADDER VREFH VREFL TAPCLK VR1 VR2 VR3 VR4 VR5 VR6 VR7 VR8 VR9 VR10 VR11 VR12 VR13 VR14 VR15
 + VDD VSS bh_ladder
-XCMP1 VHOLD VR1 CMPCLK Q1 QB1 VDD VSS bh_cmp
-XCMP2 VHOLD VR2 CMPCLK Q2 QB2 VDD VSS bh_cmp
-XCMP3 VHOLD VR3 CMPCLK Q3 QB3 VDD VSS bh_cmp
-XCMP4 VHOLD VR4 CMPCLK Q4 QB4 VDD VSS bh_cmp
-XCMP5 VHOLD VR5 CMPCLK Q5 QB5 VDD VSS bh_cmp
-XCMP6 VHOLD VR6 CMPCLK Q6 QB6 VDD VSS bh_cmp
-XCMP7 VHOLD VR7 CMPCLK Q7 QB7 VDD VSS bh_cmp
-XCMP8 VHOLD VR8 CMPCLK Q8 QB8 VDD VSS bh_cmp
-XCMP9 VHOLD VR9 CMPCLK Q9 QB9 VDD VSS bh_cmp
-XCMP10 VHOLD VR10 CMPCLK Q10 QB10 VDD VSS bh_cmp
-XCMP11 VHOLD VR11 CMPCLK Q11 QB11 VDD VSS bh_cmp
-XCMP12 VHOLD VR12 CMPCLK Q12 QB12 VDD VSS bh_cmp
-XCMP13 VHOLD VR13 CMPCLK Q13 QB13 VDD VSS bh_cmp
-XCMP14 VHOLD VR14 CMPCLK Q14 QB14 VDD VSS bh_cmp
-XCMP15 VHOLD VR15 CMPCLK Q15 QB15 VDD VSS bh_cmp
+XCMP1 VHOLD VR1 CMPCLK NB Q1 QB1 VDD VSS bh_cmp
+XCMP2 VHOLD VR2 CMPCLK NB Q2 QB2 VDD VSS bh_cmp
+XCMP3 VHOLD VR3 CMPCLK NB Q3 QB3 VDD VSS bh_cmp
+XCMP4 VHOLD VR4 CMPCLK NB Q4 QB4 VDD VSS bh_cmp
+XCMP5 VHOLD VR5 CMPCLK NB Q5 QB5 VDD VSS bh_cmp
+XCMP6 VHOLD VR6 CMPCLK NB Q6 QB6 VDD VSS bh_cmp
+XCMP7 VHOLD VR7 CMPCLK NB Q7 QB7 VDD VSS bh_cmp
+XCMP8 VHOLD VR8 CMPCLK NB Q8 QB8 VDD VSS bh_cmp
+XCMP9 VHOLD VR9 CMPCLK NB Q9 QB9 VDD VSS bh_cmp
+XCMP10 VHOLD VR10 CMPCLK NB Q10 QB10 VDD VSS bh_cmp
+XCMP11 VHOLD VR11 CMPCLK NB Q11 QB11 VDD VSS bh_cmp
+XCMP12 VHOLD VR12 CMPCLK NB Q12 QB12 VDD VSS bh_cmp
+XCMP13 VHOLD VR13 CMPCLK NB Q13 QB13 VDD VSS bh_cmp
+XCMP14 VHOLD VR14 CMPCLK NB Q14 QB14 VDD VSS bh_cmp
+XCMP15 VHOLD VR15 CMPCLK NB Q15 QB15 VDD VSS bh_cmp
 
 * encoder
 XENC Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 E0 E1 E2 E3 VDD VSS bh_enc

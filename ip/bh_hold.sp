@@ -38,13 +38,20 @@ XMup PLATE BITB VREFH VREFH sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.2
 
 .subckt bh_hold VHOLD C0 C1 C2 C3 F0 F1 F2 F3 F4 F5 VREFH VDD VSS
 
-* hold capacitor Ch, 136 units
-* Ch sets Csum to about 740 units with the 300 units of switch, comparator and wire capacitance on
-* VHOLD, so the fine span stays above 3.6 LSB at the low cap corner. Resize it whenever the
-* comparator's input capacitance changes.
+* hold capacitor Ch, 416 units
+* Ch sets Csum to about 820 units with the switch, comparator and wire capacitance on VHOLD, so
+* the fine span stays above 3.6 LSB at the low cap corner. Resize it whenever the comparator's
+* input capacitance changes.
 Xch0 VHOLD VSS bh_hold_u64
 Xch1 VHOLD VSS bh_hold_u64
-Xch2 VHOLD VSS bh_hold_u8
+Xch2 VHOLD VSS bh_hold_u64
+Xch3 VHOLD VSS bh_hold_u64
+Xch4 VHOLD VSS bh_hold_u64
+Xch5 VHOLD VSS bh_hold_u64
+Xch6 VHOLD VSS bh_hold_u8
+Xch7 VHOLD VSS bh_hold_u8
+Xch8 VHOLD VSS bh_hold_u8
+Xch9 VHOLD VSS bh_hold_u8
 
 * fine array, 1 to 32 units
 Xf0_0 VHOLD PF0 bh_hold_unit
