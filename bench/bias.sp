@@ -2,8 +2,8 @@ bolsterhold bias: start-up, spread and stability of the comparator bias with 15 
 
 .param ramp=1u
 
-* supply ramp of {ramp} from 0, then a 20 mV step at 4 us for the loop's settling
-Vsupply vsrc 0 pwl(0 0 {ramp} {vdd} {ramp + 3u} {vdd} {ramp + 3.0002u} {vdd + 0.02})
+* supply ramp of {ramp} from 0, then a 20 mV step 1 us after it for the loop's settling
+Vsupply vsrc 0 pwl(0 0 {ramp} {vdd} {ramp + 1u} {vdd} {ramp + 1.0002u} {vdd + 0.02})
 Rsupply vsrc vdd 0.5
 
 * comparator inputs across the window, clock low as in the track phase
@@ -41,10 +41,10 @@ end
 
 * Run the 1 us ramp: sample k decides at 50 ns into its 100 ns cycle, and sample 1 is the first
 * decision after VDD passes 90 %, so sample 2 is at 1.05 us.
-echo "bias: 1 us VDD ramp, then a 20 mV supply step at 4 us"
-tran 1n 5u
+echo "bias: 1 us VDD ramp, then a 20 mV supply step at 2 us"
+tran 1n 2.5u
 let tail = @m.xcmp8.xmt.msky130_fd_pr__pfet_01v8[id]
-meas tran settled find tail at=3.95u
+meas tran settled find tail at=1.95u
 meas tran sample2 find tail at=1.05u
 let startup = 100 * abs(sample2 - settled) / settled
 echo "bias_startup_pct = $&startup"
@@ -57,21 +57,21 @@ echo "bias_within_vdd = $&vdd_within"
 
 * Take the settling after the 20 mV step as the loop's stability: a stable loop settles in a few
 * of its time constants, and ringing or a latch-up would leave the tail outside 0.1 %.
-meas tran stepped find tail at=4.95u
+meas tran stepped find tail at=2.45u
 let error = abs(tail - stepped) / stepped
-meas tran step_settled when error=0.001 fall=last from=4u
-let step_ns = 1e9 * (step_settled - 4u)
+meas tran step_settled when error=0.001 fall=last from=2u
+let step_ns = 1e9 * (step_settled - 2u)
 let step_pct = 100 * (stepped - settled) / settled
 echo "bias: a 20 mV step moves the tail by $&step_pct %"
 echo "bias_step_settle_ns = $&step_ns"
 
-* Compare every tail with the typical tail current, 1.770 uA, taken from comparator 8 in
-* `signoff sim signoff/bolsterhold.toml bias --corner tt` without mismatch.
-let typical = 1.770e-6
+* Compare every tail with the typical tail current, 2.057 uA, taken from comparator 8 in
+* `signoff sim signoff/bolsterhold.toml bias --corner tt --samples 0`.
+let typical = 2.057e-6
 let spread = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let each = @m.xcmp{$k}.xmt.msky130_fd_pr__pfet_01v8[id]
-  meas tran value find each at=3.95u
+  meas tran value find each at=1.95u
   let deviation = abs(value - typical)
   let spread = (spread + deviation + abs(spread - deviation)) / 2
 end
@@ -81,13 +81,15 @@ echo "bias_spread_pct = $&spread"
 set settled_value = "$&settled"
 destroy all
 
-* Run the 100 us ramp and compare the tail 1 us after the ramp with the fast ramp's settled value.
+* Run the 100 us ramp and compare the tail 0.9 us after the ramp, before the step, with the fast
+* ramp's settled value.
 echo "bias: 100 us VDD ramp"
 alterparam ramp=100u
 reset
-tran 50n 101u
+save v(vdd) @m.xcmp8.xmt.msky130_fd_pr__pfet_01v8[id]
+tran 100n 102u
 let tail = @m.xcmp8.xmt.msky130_fd_pr__pfet_01v8[id]
-meas tran slow find tail at=101u
+meas tran slow find tail at=100.9u
 let slow_pct = 100 * abs(slow - $settled_value) / $settled_value
 echo "bias_slow_startup_pct = $&slow_pct"
 .endc
