@@ -13,24 +13,26 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
 
 * input followers and their sinks
-XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2, bootstrapped so its gate charge follows INP
-XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XMFP
+XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ offset: WL 24 um2, 1.1 mV; bootstrapped, so its gate charge follows INP
+XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ offset: matched to XMFP
 XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 9 um2, 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
 XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: matched to XMSP
 
 * preamplifier pair and tail
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: 2.2 uA at tt, returns the tail within the track
-XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2 in weak inversion; lvt for the 0.25 V gate at ss_cold
-XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XM1
+XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ offset: WL 48 um2, 1.6 mV (lvt PMOS matches worst); lvt for the 1.25 V input at ss_cold
+XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ offset: matched to XM1
 
-* Load each side with three NMOS in triode, gates at VDD. Their overdrive of about 1 V divides
+* Load each side with four NMOS in triode, gates at VDD. Their overdrive of about 1 V divides
 * their threshold mismatch by about 30 at the input.
-XML1A OM VDD LM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: three in series, about 200 kOhm
+XML1A OM VDD LM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: four in series, about 250 kOhm, gain 10
 XML1B LM1 VDD LM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
-XML1C LM2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
+XML1C LM2 VDD LM3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
+XML1D LM3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
 XML2A OP VDD LP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1A
 XML2B LP1 VDD LP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1B
-XML2C LP2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1C
+XML2C LP2 VDD LP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1C
+XML2D LP3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1D
 
 * clock inverter
 XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drive: the latch tail and four reset gates
@@ -39,15 +41,15 @@ XMCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * The preamplifier outputs sit about 0.25 V above VSS, so the latch takes them on PMOS gates.
 
 * latch input pair and tail
-XM0 LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: 1 mV decided within 5 ns at ss_cold
-XLP DP OP LT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset: WL 0.5 um2 behind the preamplifier gain; small to load OP lightly
-XLN DN OM LT VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ offset: matched to XLP
+XM0 LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: 1 mV decided within 5 ns at ss_cold
+XLP DP OP LT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: WL 1 um2 behind the preamplifier gain of about 10; short to load OP lightly
+XLN DN OM LT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: matched to XLP
 
 * cross-coupled latch
-XM3 OUTN OUTP DP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: lvt, with a regular pair the two thresholds exceed 1.62 V at ss_cold
-XM4 OUTP OUTN DN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: matched to XM3
-XM5 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ speed: lvt, regenerates from 0.5 V at ss_cold
-XM6 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ speed: matched to XM5
+XM3 OUTN OUTP DP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: lvt, with a regular pair the two thresholds exceed 1.62 V at ss_cold; WL 4 um2 for offset
+XM4 OUTP OUTN DN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: matched to XM3
+XM5 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: lvt, regenerates from 0.5 V at ss_cold
+XM6 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: matched to XM5
 
 * reset switches
 XM7 OUTN CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset: 45 ns low phase, minimum size
