@@ -17,9 +17,10 @@ Rcktrk cktrk_src cktrk 50
 Vckcmp ckcmp_src 0 pulse(0 {vdd} 50n 200p 200p 44.8n 100n)
 Rckcmp ckcmp_src ckcmp 50
 
-* Track in cycles 0, 2, 4 and 6; trk_en, F and C move at the fall of CK_CMP as bh_seq moves them.
+* Track in cycles 0, 2, 4, 6 and 23; trk_en, F and C move at the fall of CK_CMP as bh_seq moves
+* them. The last coarse move is followed by a track, as every row start is in the channel.
 Vtrken trken_src 0 pwl(0 {vdd} 95n {vdd} 95.2n 0 195n 0 195.2n {vdd} 295n {vdd} 295.2n 0 395n 0
-+ 395.2n {vdd} 495n {vdd} 495.2n 0 595n 0 595.2n {vdd} 695n {vdd} 695.2n 0)
++ 395.2n {vdd} 495n {vdd} 495.2n 0 595n 0 595.2n {vdd} 695n {vdd} 695.2n 0 2295n 0 2295.2n {vdd})
 Rtrken trken_src trken 50
 Xtrk cktrk trken 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
 Xcktap cktrk 0 0 vdd vdd tapclk sky130_fd_sc_hd__clkbuf_4
@@ -30,7 +31,7 @@ Ccmpclk cmpclk 0 30f
 * wire estimate: clock spine along 15 comparators, about 300 um
 
 * plate bits through 50 Ohm and the kit buffers of the channel
-* F = 63 in cycles 1, 3 and 5; C = 15 from cycle 7 to cycle 22
+* F = 63 in cycles 1, 3 and 5; C = 15 from cycle 7 to cycle 22, then 0 for a track at 0.74 V
 Vf f_src 0 pwl(0 0 95n 0 95.2n {vdd} 195n {vdd} 195.2n 0 295n 0 295.2n {vdd} 395n {vdd} 395.2n 0
 + 495n 0 495.2n {vdd} 595n {vdd} 595.2n 0)
 Vc c_src 0 pwl(0 0 695n 0 695.2n {vdd} 2295n {vdd} 2295.2n 0)

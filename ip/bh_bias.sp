@@ -22,7 +22,7 @@ XR1 S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ PTAT: about 24 kOhm, 3 uA
 XMN4 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mix: its copy is subtracted at NB
 XR2 G2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ CTAT: about 400 kOhm, half the copy at tt
 XMN5 NB G2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mix: four times XMN4
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=6 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ speed: 8 uA, so NB settles through 2 pF of mirror gates within 30 ns
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=6 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ speed: 8 uA, so NB settles through 2 pF of mirror gates within the first sample
 
 * start-up
 * SU is pulled up weakly and held near VSS by XMSD once G is up; until then XMSI pulls P down.

@@ -13,15 +13,15 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
 
 * input followers and their sinks
-XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ offset: WL 24 um2, 1.1 mV; bootstrapped, so its gate charge follows INP
-XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ offset: matched to XMFP
+XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2; bootstrapped, so its gate charge follows INP; larger ones bent the fine step
+XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XMFP
 XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 9 um2, 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
 XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: matched to XMSP
 
 * preamplifier pair and tail
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: 2.2 uA at tt, returns the tail within the track
-XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ offset: WL 48 um2, 1.6 mV (lvt PMOS matches worst); lvt for the 1.25 V input at ss_cold
-XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ offset: matched to XM1
+XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2 in weak inversion; lvt for the 1.25 V input at ss_cold
+XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XM1
 
 * Load each side with four NMOS in triode, gates at VDD. Their overdrive of about 1 V divides
 * their threshold mismatch by about 30 at the input.
