@@ -65,9 +65,9 @@ let step_pct = 100 * (stepped - settled) / settled
 echo "bias: a 20 mV step moves the tail by $&step_pct %"
 echo "bias_step_settle_ns = $&step_ns"
 
-* Compare every tail with the typical tail current, 2.181 uA, taken from comparator 8 in
+* Compare every tail with the typical tail current, 1.176 uA, taken from comparator 8 in
 * `signoff sim signoff/bolsterhold.toml bias --corner tt --samples 0`.
-let typical = 2.181e-6
+let typical = 1.17625e-6
 let spread = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let each = @m.xcmp{$k}.xmt.msky130_fd_pr__pfet_01v8[id]

@@ -8,31 +8,25 @@
 
 * bias decoupling and the PMOS tail reference
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ decoupling: about 20 fF, holds NB through a decision
-XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror: the tail current, 2 uA at tt
+XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: the geometry of the sinks, 1.1 uA at tt
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: small, so PB falls from VDD within 30 ns of NB at start-up
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
 
 * input followers and their sinks
 XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2; bootstrapped, so its gate charge follows INP; larger ones bent the fine step
 XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XMFP
-XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 9 um2, 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
-XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: matched to XMSP
+XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ offset: WL 9 um2, 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
+XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ offset: matched to XMSP
 
 * preamplifier pair and tail
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: the geometry of XMPB, so the ratio holds at every corner
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: the geometry of XMPB, 1.1 uA at every corner
 XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2 in weak inversion; lvt for the 1.25 V input at ss_cold
 XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XM1
 
-* Load each side with four NMOS in triode, gates at VDD. Their overdrive of about 1 V divides
-* their threshold mismatch by about 30 at the input.
-XML1A OM VDD LM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: four in series, about 250 kOhm, gain 10
-XML1B LM1 VDD LM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
-XML1C LM2 VDD LM3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
-XML1D LM3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: as XML1A
-XML2A OP VDD LP1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1A
-XML2B LP1 VDD LP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1B
-XML2C LP2 VDD LP3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1C
-XML2D LP3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gain: matched to XML1D
+* Load each side with a 2 kOhm/sq poly resistor. It holds the gain of NMOS loads at half the
+* current with a tenth of their capacitance, so the preamplifier settles no slower.
+XRLM OM VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ gain: about 900 kOhm, OM at about 0.5 V with 0.55 uA
+XRLP OP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ gain: matched to XRLM
 
 * clock inverter
 XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drive: the latch tail and four reset gates
