@@ -33,5 +33,5 @@ XMSU2 SU2 VSS SU1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 p
 XMSU3 SU3 VSS SU2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
 XMSU4 SU VSS SU3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
 XMSD SU G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ start-up: lvt, sinks tens of times the pull-up once the loop runs
-XMSI P SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: pulls P down until G rises
+XMSI P SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up: lvt, pulls P down from VDD 1.1 V at ss_cold until G rises
 .ends bh_bias
