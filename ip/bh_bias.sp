@@ -22,7 +22,7 @@ XR1 S2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ PTAT: about 24 kOhm, 3 uA
 XMN4 G2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mix: its copy is subtracted at NB
 XR2 G2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=400 $ CTAT: about 400 kOhm, half the copy at tt
 XMN5 NB G2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mix: three times XMN4
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ speed: 6 uA, so NB settles through 2 pF of mirror gates within the first sample
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=3 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ speed: 6 uA, so NB settles through 0.6 pF of mirror gates within the first sample; the geometry of the sinks
 
 * start-up
 * SU is pulled up weakly and held near VSS by XMSD once G is up; until then XMSI pulls P down.

@@ -15,11 +15,11 @@ XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against
 * input followers and their sinks
 XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2; bootstrapped, so its gate charge follows INP; larger ones bent the fine step
 XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XMFP
-XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ offset: WL 9 um2, 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
-XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ offset: matched to XMSP
+XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: WL 2.25 um2 keeps NB light; 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
+XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: matched to XMSP
 
 * preamplifier pair and tail
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: the geometry of XMPB, 1.1 uA at every corner
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail: the geometry of XMPB, so 1.1 uA at tt
 XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2 in weak inversion; lvt for the 1.25 V input at ss_cold
 XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XM1
 
