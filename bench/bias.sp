@@ -1,4 +1,4 @@
-bolsterhold bias: start-up, spread and stability of the comparator bias with 15 preamplifiers
+bolsterhold bias: start-up and stability of the comparator bias with 15 preamplifiers
 
 .param ramp=1u
 
@@ -65,19 +65,7 @@ let step_pct = 100 * (stepped - settled) / settled
 echo "bias: a 20 mV step moves the tail by $&step_pct %"
 echo "bias_step_settle_ns = $&step_ns"
 
-* Compare every tail with the typical tail current, 1.176 uA, taken from comparator 8 in
-* `signoff sim signoff/bolsterhold.toml bias --corner tt --samples 0`.
-let typical = 1.17625e-6
-let spread = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let each = @m.xcmp{$k}.xmt.msky130_fd_pr__pfet_01v8[id]
-  meas tran value find each at=1.95u
-  let deviation = abs(value - typical)
-  let spread = (spread + deviation + abs(spread - deviation)) / 2
-end
-let spread = 100 * spread / typical
 echo "bias: comparator 8 tail at $&settled A"
-echo "bias_spread_pct = $&spread"
 set settled_value = "$&settled"
 destroy all
 

@@ -20,6 +20,7 @@ error value.
  trk_en --/          fine F0..F5, plates to         [bh_ladder] 16 x res_high_po, taps sampled       |
                      VSS or VREFH                    onto Csum/15 while CK_TRK is high               |
                                                      CK_CMP --> all 15 comparators                   |
+                                                     [bh_bias] NB --> all 15 comparators             |
  bh_seq (clock: CK_CMP inverted) --> trk_en, C0..C3, F0..F5                 <-------- CODE ----------+
                                  --> ERR, OVR, BUSY, DONE, FAIL
 ```
@@ -28,12 +29,18 @@ error value.
 
 | cell | ports | function |
 |---|---|---|
-| bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (20/0.15 um) with an 18 x 18 um MIM boost capacitor |
-| bh_hold | VHOLD C0..C3 F0..F5 VREFH VDD VSS | hold capacitor of 136 drawn units, fine bits of 1-32 units and coarse bits of 21-168 units, every MIM one 1.27 x 1.27 um unit; plates driven to VSS or VREFH (lvt pull-ups on an n-well at VREFH) |
+| bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (11/0.15 um) in the usual topology, an 18 x 18 um MIM boost capacitor charged to VDD in hold, a thick-oxide nfet_g5v0d10v5 relief device in the gate discharge; drawn |
+| bh_hold | VHOLD C0..C3 F0..F5 VREFH VDD VSS | hold capacitor of 416 drawn units, fine bits of 1-32 units and coarse bits of 21-168 units, every MIM one 1.27 x 1.27 um unit in common centroid with a dummy ring; plates driven to VSS or VREFH (lvt pull-ups on an n-well at VREFH); drawn |
 | bh_ladder | VREFH VREFL TS VR1..VR15 VDD VSS | 16 res_high_po segments of about 580 Ohm; tap j sampled onto its own Csum/15 capacitor through a complementary switch while TS is high |
-| bh_cmp | INP INN CLK Q QB VDD VSS | static preamplifier (lvt 14/1.8 um pair, cascodes, triode PMOS loads, its own bias) driving a StrongARM latch and a NAND SR latch |
+| bh_bias | NB VDD VSS | one bias generator for the 15 comparators: a weak-inversion beta multiplier (PTAT) and a diode over res_high_po (CTAT) summed, lvt PMOS mirror, lvt start-up, referred to VSS |
+| bh_cmp | INP INN CLK NB Q QB VDD VSS | an NMOS lvt follower on each input (body on its source), a PMOS lvt preamplifier pair with poly loads, a PMOS-input StrongARM latch and a NAND SR latch; NB decoupled locally |
 | bh_enc | T1..T15 B0..B3 VDD VSS | ones counter of 11 mirror full adders |
-| bh_channel | see ip/bh_channel.sp | the top: the five leaves and the kit-cell glue (TRK gating, buffers after the bridges, the inverter that clocks bh_seq) |
+| bh_channel | see ip/bh_channel.sp | the top: the six leaves and the kit-cell glue (TRK gating, buffers after the bridges, the inverter that clocks bh_seq) |
+
+The followers make the charge that each comparator input takes from VHOLD depend on its own
+level alone, so the fine step is the same at every held level and a wobble row does not drift.
+Note that the followers need an isolated p-well (deep n-well) in layout, because their bodies sit
+on their sources.
 
 bh_seq (rtl/bh_seq.sv) registers CODE on the falling edge of CK_CMP and moves trk_en, C and F
 there, so they are stable before CK_TRK rises. It has three modes: CONVERT (track every sample,
@@ -92,15 +99,22 @@ after every run.
 | `make test` | the unit tests, the sequencer testbench, then `signoff run` on every configuration in signoff/, the bench times and the pending list |
 | `make channel CORNER=ss VDD=1.62 TEMP=125` | the whole channel for 128 cycles in ngspice with bh_seq in d_cosim (Icarus), printing every code and the wobble row's widths |
 | `make cosim` | compiles bh_seq and its d_cosim wrapper for Icarus |
+| `make layout` | draws bh_hold and bh_bootsw (layout/core.py, klayout.db), then runs `signoff run` on signoff/bh_hold.toml and signoff/bh_bootsw.toml: KLayout and Magic DRC, Magic and netgen LVS, C-only extraction, each block's own row and the planted layout fault |
+| `make layout-draw` | only draws the two GDS files into build/layout, which every sign-off run of the channel needs |
+| `make crossings` | each block's shortest bench (track, plate, trip, cmp_speed, enc, bias) once at the crossings outside the locked corners, from crossings/crossings.toml, into build/crossings |
 | `signoff sim signoff/bolsterhold.toml BENCH --corner tt` | one bench at one corner while you design |
 
 `make channel` takes the process corner (tt, ss, ff, sf, fs), the supply in volts and the
 temperature in degrees Celsius. An unknown corner or a value that is not a number is refused
 before anything runs. A supply outside 1.62-1.98 V or a temperature outside -40 to 125 C runs
-with a warning. ROW=N moves the wobble row to coarse level N.
+with a warning. ROW=N moves the wobble row to coarse level N, and the run folder
+(build/channel/CORNER_VDDV_TEMPC_rowN) names the row. `make channel` simulates the schematic
+leaves, while the sign-off runs simulate bh_hold and bh_bootsw from their extracted layouts.
 
 The tools this project needs are ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
-the SKY130 PDK under PDK_ROOT and the sign-off command `signoff`. `signoff` judges every figure
+a Python with the klayout module ($PYTHON_EXE, or python3 with the klayout package, which
+.ci/run installs when it is missing), KLayout, Magic and Netgen, the SKY130 PDK under PDK_ROOT
+and the sign-off command `signoff`. `signoff` judges every figure
 against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
@@ -108,9 +122,12 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prin
 
 | path | contents |
 |---|---|
-| ip/ | the five leaves (bh_bootsw, bh_hold, bh_ladder, bh_cmp, bh_enc) and the top bh_channel, hand-written SPICE |
+| ip/ | the six leaves (bh_bootsw, bh_hold, bh_ladder, bh_bias, bh_cmp, bh_enc) and the top bh_channel, hand-written SPICE |
 | rtl/ | bh_seq and its d_cosim wrapper |
 | bench/ | one ngspice deck for each bench |
+| layout/ | core.py, which draws bh_hold and bh_bootsw, and plot.py, which makes the layout pictures in doc/ |
 | bolsterhold/ | the estimation reference, the channel command and the measurement code |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| signoff/ | the channel's sign-off configuration, the drawn leaves' configurations, the copy of the locked limits and the pending list |
+| crossings/ | the corners of `make crossings` |
+| tests/ | unit tests, the sequencer testbench, test inputs (cases/) and the planted faults (faults/) |
+| doc/ | the design review table, the design failures, the crossings record and the layout pictures |
