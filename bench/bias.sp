@@ -47,6 +47,13 @@ let tail = @m.xcmp8.xmt.msky130_fd_pr__pfet_01v8[id]
 meas tran settled find tail at=1.95u
 meas tran sample2 find tail at=1.05u
 let startup = 100 * abs(sample2 - settled) / settled
+
+* A generator that never starts also reads as settled, so a tail below half of the typical
+* 1.176 uA (bench/bias_spread.sp) counts as a failed start.
+if settled lt 0.588e-6
+  echo "bias: the tail never started, $&settled A at 1.95 us"
+  let startup = 100
+end
 echo "bias_startup_pct = $&startup"
 
 * find the supply at which the tail first comes within 1 %
