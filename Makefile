@@ -50,7 +50,7 @@ layout-draw:
 
 # each block's shortest bench once at the crossings outside the locked corners
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := track plate trip cmp_speed enc bias
+CROSSING_BENCHES := bootsw_ron hold_array trip bias cmp_speed enc
 
 crossings:
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \

@@ -153,9 +153,12 @@ of the specification was eased for any of them.
      - A 2-core machine with a 120-minute limit: the run took 152 core-minutes before the
        drawn core, the model and the flow were added.
      - risks CI
-     - The trip search takes 8 steps over +-24 mV on a 1 ns TSTEP, the flash kick staircase a
-       0.25 ns TSTEP, and the hold bench sees ten 1 MHz ripple phases in one run. The budget
-       is 160 core-minutes in all.
+     - The trip search takes 8 steps over +-24 mV and the offset search 9 steps over +-32 mV,
+       both on a 1 ns TSTEP. The flash kick staircase has 8 steps on a 0.25 ns TSTEP, the hold
+       bench sees ten 1 MHz ripple phases in one run, the start-up bench compares sample 2 with
+       sample 12 on the KLU solver, and the bias spread with mismatch has its own 0.6 us
+       bench. The budget is 160 core-minutes in all; the bench times of each run are printed,
+       and signoff/pending carries the excess while there is one.
      - Bench times printed by ``make test`` after every sign-off run
    * - R18
      - A configuration named signoff/wip_*.toml was left out of CI by the Makefile, and two

@@ -101,7 +101,7 @@ after every run.
 | `make cosim` | compiles bh_seq and its d_cosim wrapper for Icarus |
 | `make layout` | draws bh_hold and bh_bootsw (layout/core.py, klayout.db), then runs `signoff run` on signoff/bh_hold.toml and signoff/bh_bootsw.toml: KLayout and Magic DRC, Magic and netgen LVS, C-only extraction, each block's own row and the planted layout fault |
 | `make layout-draw` | only draws the two GDS files into build/layout, which every sign-off run of the channel needs |
-| `make crossings` | each block's shortest bench (track, plate, trip, cmp_speed, enc, bias) once at the crossings outside the locked corners, from crossings/crossings.toml, into build/crossings |
+| `make crossings` | each block's shortest bench (bootsw_ron, hold_array, trip, bias, cmp_speed, enc) once at the crossings outside the locked corners, from crossings/crossings.toml, into build/crossings |
 | `signoff sim signoff/bolsterhold.toml BENCH --corner tt` | one bench at one corner while you design |
 
 `make channel` takes the process corner (tt, ss, ff, sf, fs), the supply in volts and the
