@@ -211,3 +211,71 @@ and overshoots VDD by 74, 19, 6 and 2 mV into loads of 5, 30, 100 and 300 fF, so
 that takes TRK sees more than 1.98 V for any load the switch can present. The remaining kicks of
 20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail. The row stays
 open at ff_hot with 2.039 V as its best figure, and it is met at tt, ss_cold and ss_hot.
+
+## Input charge of the preamplifier pair (R14, R15)
+
+The first preamplifier put its lvt pair straight on VHOLD, so each pair drew a charge that
+depended on its side of the tap, and its tail relaxed for microseconds after the held value
+moved. Each input now drives its own NMOS lvt follower with its body on its source, sunk from a
+shared bias. The input capacitance is then 2.57-2.65 fF from 0.76 to 1.25 V at tt, and the fine
+step at 0.76, 0.90 and 1.04 V differs by at most 1.4 % (plate bench, tt, ss_cold and ff_hot).
+Ch grew from 136 to 416 units, because the comparators no longer load VHOLD.
+
+## PMOS StrongARM stalled at ss_cold
+
+The followers shift the preamplifier outputs near VSS, so the latch takes them on PMOS gates.
+With regular-VT cross-coupled devices both outputs sat near 0.5 V at ss_cold, because the two
+thresholds exceed 1.62 V. cmp_speed read 35.8 ns and the offset sigma 9.9 mV there. lvt
+cross-coupled devices decide 1 mV in 2.75 ns.
+
+## Bias loop cycled
+
+A resistor across the beta multiplier's diode inside the loop put the loop gain near 1, and a
+start-up sense NMOS sat at its threshold, so the generator cycled (G swinging 0.52-0.55 V in a
+scratch transient at tt) and VHOLD wandered by 0.8 mV from cycle to cycle in the plate bench
+(row_drift 1.03 mV at tt). R2 moved to a separate branch outside the loop, and a strong lvt
+start-up sense holds SU clear of its threshold. row_drift fell to 0.047 mV.
+
+## Bias too slow at power-up
+
+The first output, 2 uA into about 2 pF of mirror gates, needed about 1 us. An 8 uA output and
+smaller mirrors gave bias_startup 0.23 % at tt, but at ss_cold the regular start-up device
+needed SU near 0.9 V, the loop started only at VDD 1.35 V, and NB charged 3.4 pF of gates past
+the end of the ramp: 7.5 %. An lvt start-up device and sinks of a quarter of the gate area give
+0.21 % at ss_cold.
+
+## Larger followers bent the fine step
+
+Followers of 24 um2 and a 48 um2 pair, sized for offset, reached an offset sigma of 3.34 mV at
+ss_cold, but the 1.1 uA followers slewed the larger pair gates, and step_linearity rose to
+3.5 % (5.2 % with lower-overdrive sinks) and plate_settle to 0.16-0.20 mV at tt. They were
+reverted.
+
+## Power of the follower front end
+
+With a 2.2 uA PB branch, a 2.2 uA tail and a 4x bias output the channel drew 336 uW at tt
+against 300 uW. The PB branch and the tail now take 1.1 uA each through a 1:1 mirror, poly
+loads of about 900 kOhm keep the preamplifier gain near 8, and the bias output is 3x. The
+channel draws 278 uW at tt (power bench, schematic comparators, extracted core).
+
+## Offset against start-up at NB
+
+Quartering the sinks' gate area let NB start within a sample at ss_cold, but the sinks' current
+mismatch reaches the input through the followers as n UT dI/I. In a DC Monte Carlo of one
+comparator (20 seeds, ss_cold, a scratch deck) the follower stage's own mismatch rose from
+2.58 mV to 3.98 mV, and the offset bench gives 4.84 mV at ss_cold and 6.56 mV at ff_hot with
+40 samples, against 3.5 mV. The conflict is open (signoff/pending).
+
+## Bias spread at ff_hot
+
+The generator subtracts two mirrored currents (3.45 I_PTAT less 3 I_copy), so an error in
+either mirror at 1.98 V and 125 C is multiplied at the output, and the tail runs 34 % above
+typical at ff_hot with no mismatch (-21.6 % at ss_cold). With mismatch the 10-sample run gives
+36-57 % at ff_hot (bench/bias_spread.sp), against 25 %.
+
+## A dead bias passed its start-up figure
+
+With the start-up device left out, the generator stayed at zero current on the 1 us ramp, and
+the bias bench compared a zero tail at sample 2 with a zero settled tail: 0.85 %, inside the
+1 % row. The bench now counts a settled tail below half the typical current as a failed start,
+and the planted fault (tests/faults/bias_no_startup.patch) reads 100 % at every corner.
