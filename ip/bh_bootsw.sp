@@ -19,7 +19,7 @@ XCtrkbd TRKBD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ delay: 53 fF holds TRKBD 
 XMsw VIN GATE VHOLD VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ Ron: 136 Ohm at ss_hot, VIN 1.2 V
 
 * return the channel charge
-XCcomp VHOLD TRKB sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ pedestal: 12 fF on the rising TRKB centres the pedestal over the corners
+XCcomp VHOLD TRKB sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ pedestal: 14 fF on the rising TRKB splits the INN difference between ff_hot and ss_cold
 
 * boost capacitor, top plate (capm) on BOOST
 XCboost BOOST BOTTOM sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ boost: 14 x its load at ff_hot
