@@ -6,9 +6,9 @@ Vrefh refh_src 0 {vrefh}
 Rrefh refh_src vrefh 50
 Vrefl vrefl 0 {vrefl}
 
-* rest of VHOLD at tt: switch, 15 comparator inputs and wire, sized so the fine step
-* equals that of the whole channel in the plate bench (1.37 mV with this layout)
-Cext vhold 0 1.1p
+* rest of VHOLD at tt: switch, 15 follower inputs and wire, sized so the fine step
+* equals that of the whole channel in the plate bench (1.27 against 1.28 mV at tt)
+Cext vhold 0 0.1p
 * Give the floating hold node a DC level. Its 4 ms time constant leaves the 100 ns steps untouched.
 Vmid mid 0 0.74
 Rbleed mid vhold 1G
