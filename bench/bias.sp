@@ -49,8 +49,8 @@ meas tran sample2 find tail at=1.05u
 let startup = 100 * abs(sample2 - settled) / settled
 
 * A generator that never starts also reads as settled, so a tail below half of the typical
-* 1.176 uA (bench/bias_spread.sp) counts as a failed start.
-if settled lt 0.588e-6
+* 1.252 uA (bench/bias_spread.sp) counts as a failed start.
+if settled lt 0.626e-6
   echo "bias: the tail never started, $&settled A at 1.95 us"
   let startup = 100
 end

@@ -39,9 +39,9 @@ end
 echo "bias_spread: supply up in 100 ns, tails read at 550 ns"
 tran 1n 600n
 
-* Compare every tail with the typical tail current, 1.176 uA, taken from comparator 8 in
+* Compare every tail with the typical tail current, 1.252 uA, taken from comparator 8 in
 * `signoff sim signoff/bolsterhold.toml bias --corner tt --samples 0`.
-let typical = 1.17625e-6
+let typical = 1.2518e-6
 let spread = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let each = @m.xcmp{$k}.xmt.msky130_fd_pr__pfet_01v8[id]
