@@ -192,9 +192,10 @@ of the specification was eased for any of them.
      - ss_hot and ff_hot: a plain self-biased generator rises about 25-30 % from typical at
        125 C because res_high_po rises about 6 %.
      - risks a row
-     - bh_bias sums a PTAT current from a weak-inversion beta multiplier and a CTAT current
-       (a diode's VGS over a res_high_po outside the loop). Each tail mirror uses one
-       geometry on both sides, so the ratio holds at every corner.
+     - bh_bias combines a PTAT current from a weak-inversion beta multiplier with a CTAT
+       current (the VGS of a weak-inversion diode over a res_high_po outside the loop). The NB
+       diode is built from the comparators' own mirror units and each tail mirror uses one
+       geometry on both sides, so the ratios hold at every corner.
      - ``bias`` bench (row bias_spread at every corner, with mismatch samples)
    * - R23
      - ss_cold: a loop of an NMOS VGS and a regular PMOS VSG needs about 1.7 V at 1 uA and

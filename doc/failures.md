@@ -268,10 +268,35 @@ comparator (20 seeds, ss_cold, a scratch deck) the follower stage's own mismatch
 
 ## Bias spread at ff_hot
 
-The generator subtracts two mirrored currents (3.45 I_PTAT less 3 I_copy), so an error in
-either mirror at 1.98 V and 125 C is multiplied at the output, and the tail runs 34 % above
-typical at ff_hot with no mismatch (-21.6 % at ss_cold). With mismatch the 10-sample run gives
-36-57 % at ff_hot (bench/bias_spread.sp), against 25 %.
+The tails ran 34 % above typical at ff_hot and 21.6 % below at ss_cold with no mismatch, and
+36-57 % off with mismatch at ff_hot (bench/bias_spread.sp, 10 samples). A DC operating-point
+deck found three causes. The NB diode (3.2/3 um) fed each comparator's 0.75/3 um mirror, so
+narrow-width effects moved the ratio by +16 % at ff_hot and -15 % at ss_cold. The CTAT diode
+ran in strong inversion, so every term of the generator scaled as 1/R of res_high_po, which
+moves -15 % and +14 % at the resistor corners. The PMOS tail mirror of 2 um2 gave 6.6 % sigma
+within one sample. The NB diode is now five units of the comparators' mirror geometry, the CTAT
+diode runs in weak inversion, the PTAT share was recentred, and the tail mirror is 6/3 um. The
+worst tail over 10 samples is then 24.4 % off at ff_hot. The larger PB gates slow the start-up
+(bias_startup 0.49 % at ss_cold against 0.21 %), the channel draws 292 uW at tt, and the offset
+run at ff_hot gave 7.34 mV against 6.56 mV, partly because the added devices shift the
+mismatch draws, which was not separated.
+
+## INN pedestal of the drawn switch
+
+The compensation capacitor was tuned on the schematic switch with the earlier comparators. On
+the extracted switch with the follower comparators the VHOLD pedestal is -2.3 mV at ff_hot
+while the INN pedestals are +0.3 to +1.6 mV, so the difference was 3.75 mV against 3 mV, and at
+ss_cold the order is reversed. XCcomp is now 14 fF (2.53 x 2.53 um), which gives 2.66 mV at
+ff_hot and 2.61 mV at ss_cold (track bench, extracted switch and hold).
+
+## Settling at ss_hot with the first follower sinks
+
+With the first follower sinks (1.5/6 um on a heavy NB) the held value after a 40 ns track sat
+0.82 mV above the one after a 140 ns track at ss_hot. A scratch deck with the follower sources
+saved showed them 10.8 mV further behind VHOLD at the end of the short track, and their
+gate-source charge lifted VHOLD in track and in the hold. The gate overdrive of the switch
+differed by only 4 mV between the two tracks. The lighter sinks and NB cut the figure to
+0.20 mV, most of which is the bench's 1 kOhm source into about 4 pF.
 
 ## A dead bias passed its start-up figure
 
