@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -356,7 +357,7 @@ def read_trips(text, bins):
 COSIM_BROKEN = ("mismatched xspice/co-simulator", "unable to open input file")
 
 
-def run_ngspice(deck, folder, name, shown):
+def run_ngspice(deck, folder, name, shown, seconds=3600):
     """Run one deck in folder, echo the lines that start with shown, and return its log."""
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -367,14 +368,24 @@ def run_ngspice(deck, folder, name, shown):
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL"] + command
 
+    # Kill a run that outlives its time: a d_cosim model that failed to load can leave ngspice
+    # waiting with no output.
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith(shown):
-                print(line.rstrip(), flush=True)
-        status = process.wait()
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
+        watchdog = threading.Timer(seconds, process.kill)
+        watchdog.start()
+        try:
+            for line in process.stdout:
+                log.write(line)
+                if line.startswith(shown):
+                    print(line.rstrip(), flush=True)
+            status = process.wait()
+        finally:
+            timed_out = not watchdog.is_alive()
+            watchdog.cancel()
+    if timed_out:
+        raise ChannelError(f"{name} simulation timed out after {seconds} s; see {log_path}")
 
     text = log_path.read_text()
     errors = [line.strip() for line in text.splitlines()

@@ -298,4 +298,11 @@ def test_an_absolute_mixed_case_sequencer_path_fails_the_run(tmp_path):
     vvp = channel.build_cosim(folder)
     with pytest.raises(channel.ChannelError):
         channel.run_ngspice(sequencer_deck(str(folder / vvp)), folder, "sequencer",
-                            ("sequencer:",))
+                            ("sequencer:",), seconds=30)
+
+
+def test_a_run_that_hangs_is_killed_and_fails(tmp_path):
+    deck = (CASES / "trip_made_up.sp").read_text().splitlines()
+    hung = "\n".join([deck[0], ".control", "shell sleep 30", ".endc", ".end"]) + "\n"
+    with pytest.raises(channel.ChannelError, match="timed out"):
+        channel.run_ngspice(hung, tmp_path, "hung", ("hung:",), seconds=2)
