@@ -304,3 +304,10 @@ With the start-up device left out, the generator stayed at zero current on the 1
 the bias bench compared a zero tail at sample 2 with a zero settled tail: 0.85 %, inside the
 1 % row. The bench now counts a settled tail below half the typical current as a failed start,
 and the planted fault (tests/faults/bias_no_startup.patch) reads 100 % at every corner.
+
+## A dead d_cosim load hung the unit tests
+
+The unit test that gives d_cosim an absolute mixed-case path passed when run by hand, but in a
+fresh clone with an empty HOME and no standard input ngspice kept waiting with no output after
+"Unable to open input file", and the test run hung for over ten minutes. run_ngspice now kills
+a run that outlives its time and fails it, with standard input closed; the test allows 30 s.
