@@ -60,37 +60,42 @@ bit-exact in bolsterhold/estimate.py. In bh_seq the error value still uses the n
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads,
-no layout yet), simulated in ngspice 45 by `bash .ci/run` (which calls `signoff run signoff/bolsterhold.toml`)
-on a fresh clone of the design as committed with this README, on 2026-12-22 (run folder
-build/signoff/bolsterhold, its table in spec/table.md). The verdict was SIGNOFF OPEN. The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every landing and
-prints the same table, so CI's log is the record for a later commit.
+The figures below come from `bash .ci/run` on a fresh clone of commit 81ccdf7 in a mixed-case
+folder with an empty HOME, on 2026-12-23 (run folder build/signoff/bolsterhold, its table in
+spec/table.md). bh_hold and bh_bootsw are simulated from their drawn, C-extracted layouts, every
+other block from its schematic, in ngspice 45. The four corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every
+landing and prints the same table, so CI's log is the record for a later commit.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| offset_sigma (40 samples a corner) | <= 3.5 mV | 3.62 mV | ff_hot (2.42 at tt) | open |
-| track_settle | <= 0.5 mV | 2.74 mV | ss_cold (0.58 at best) | open |
-| hold_ripple, 1 MHz | <= 0.5 mV | 2.77 mV | ss_cold (0.39 at best) | open |
-| startup | <= 0.5 mV | 8.79 mV | ss_hot (0.34 at best) | open |
-| power at 10 MS/s | <= 300 uW | 145 uW | tt | met |
-| missing_codes, ramp 0.72-1.08 V | 0 | 0 | every corner | met |
-| nonmonotonic | 0 | 0 | every corner | met |
-| row_widths, 64-step row at coarse level 0 | <= 0.3 LSB | 0.042 LSB | tt (ungated corners: 0.051 at ss_cold, 0.016 at ss_hot) | met |
-| model_agreement, cal_error | | | | the model is not built yet |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| offset_sigma (40 samples) | <= 3.5 mV | 5.99 | 6.02 | 6.18 | 7.34 | open |
+| track_settle (extracted core) | <= 0.5 mV | 0.008 | 0.148 | 0.225 | 0.082 | met |
+| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.32 | 0.26 | 0.26 | 0.43 | met |
+| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.08 | 0.88 | 1.07 | 1.30 | stretch, missed |
+| startup | <= 0.5 mV | 0.0013 | 0.022 | 0.002 | 0.0017 | met |
+| power at 10 MS/s | <= 300 uW | 291.8 | | | | met |
+| step_linearity | <= 3 % | 0.27 | 0.13 | 0.34 | CHANNEL | met |
+| row_drift | <= 0.6 mV | 0.010 | 0.011 | 0.036 | CHANNEL | met |
+| inn_pedestal_diff | <= 3 mV | 1.26 | 2.61 | 1.85 | 2.66 | met |
+| pedestal_spread | <= 0.5 mV | 0.10 | 0.10 | 0.06 | 0.15 | met |
+| device_stress, 1.8 V devices | <= 1.98 V | 1.86 | 1.77 | 1.68 | 2.03 | open at ff_hot |
+| trip end shift | <= 5 mV | 0.92 | 0.92 | 0.82 | 0.93 | met |
+CHANNEL_ROWS
+The drawn leaves' own configurations pass whole: bh_hold (zero DRC errors in KLayout and
+Magic, LVS match of 514 MIM and 40 MOS devices, array_fine_span and array_plate_settle at the
+four corners, the planted layout fault caught by LVS) and bh_bootsw (zero DRC errors, LVS
+match, switch_ron at most 144 Ohm at ss_hot). The planted bias fault (the start-up device left
+out) reads 100 % on bias_startup at every corner. signoff/pending lists every open row with its
+best figure and reason, and the model, the estimation datapath, the logic flow and the
+datasheet, which are not built yet.
 
-The project's own rows from the same run: the trip shift of comparators 1 and 15 against the
-middle ones is at most 1.0 mV (limit 5), the fine span at least 3.71 LSB (limit 3.6), the INN
-pedestal difference at most 1.7 mV (limit 3), the encoder makes no code or bubble error and
-settles in 2 ns, and a 1 mV decision takes at most 2.7 ns (ss_cold). The decision moves VHOLD
-by 1.0 mV at tt and 3.5 mV at ss_hot (limit 2, open). The bootstrap device stress (2.31 V
-against 1.98 V), its VBS and its pedestal spread are open. signoff/pending lists every open row
-with its best figure and reason.
+BENCH_TIMES
 
-The whole sign-off run took 210 core-minutes (about 30 minutes on 8 cores), more than the plan's 200. The
-channel (3,519 core-seconds over four corners), the flash kick staircase (1,837), the hold
-bench (1,310) and the start-up bench (1,462) are the largest. `make test` prints these times
-after every run.
+![the drawn core: bh_hold (the arrays in common centroid with their dummy ring and plate drivers)](doc/core_layout.png)
+
+The pictures doc/core_layout.png and doc/bootsw_layout.png are generated from the GDS by
+layout/plot.py.
 
 ## Using the channel
 
