@@ -75,13 +75,18 @@ landing and prints the same table, so CI's log is the record for a later commit.
 | hold_ripple_10mhz, stretch | <= 0.2 mV | 1.08 | 0.88 | 1.07 | 1.30 | stretch, missed |
 | startup | <= 0.5 mV | 0.0013 | 0.022 | 0.002 | 0.0017 | met |
 | power at 10 MS/s | <= 300 uW | 291.8 | | | | met |
-| step_linearity | <= 3 % | 0.27 | 0.13 | 0.34 | CHANNEL | met |
-| row_drift | <= 0.6 mV | 0.010 | 0.011 | 0.036 | CHANNEL | met |
+| step_linearity | <= 3 % | 0.27 | 0.13 | 0.34 | 0.67 | met |
+| row_drift | <= 0.6 mV | 0.010 | 0.011 | 0.036 | 0.053 | met |
 | inn_pedestal_diff | <= 3 mV | 1.26 | 2.61 | 1.85 | 2.66 | met |
 | pedestal_spread | <= 0.5 mV | 0.10 | 0.10 | 0.06 | 0.15 | met |
 | device_stress, 1.8 V devices | <= 1.98 V | 1.86 | 1.77 | 1.68 | 2.03 | open at ff_hot |
 | trip end shift | <= 5 mV | 0.92 | 0.92 | 0.82 | 0.93 | met |
-CHANNEL_ROWS
+| flash_kick | <= 2 mV | 1.13 | 0.24 | 1.16 | 8.28 | open at ff_hot |
+| bias_startup | <= 1 % | 0.50 | 0.49 | 0.56 | 0.43 | met |
+| missing_codes, nonmonotonic (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| row_widths, row at coarse level 0 | <= 0.3 LSB | 0.035-0.051 over the corners (judged at tt) | | | | met |
+| model_agreement, cal_error | | | | | | the model is not built yet |
+
 The drawn leaves' own configurations pass whole: bh_hold (zero DRC errors in KLayout and
 Magic, LVS match of 514 MIM and 40 MOS devices, array_fine_span and array_plate_settle at the
 four corners, the planted layout fault caught by LVS) and bh_bootsw (zero DRC errors, LVS
@@ -90,7 +95,10 @@ out) reads 100 % on bias_startup at every corner. signoff/pending lists every op
 best figure and reason, and the model, the estimation datapath, the logic flow and the
 datasheet, which are not built yet.
 
-BENCH_TIMES
+The whole channel took 1237-1395 s of transient a corner in this run, with the other benches
+running beside it on 8 cores. `make test` prints every bench's time after each run; the run as
+a whole is still above the plan's 160 core-minutes, with the channel, the offset search and the
+hold and track benches at reltol 1e-5 as the largest items.
 
 ![the drawn core: bh_hold (the arrays in common centroid with their dummy ring and plate drivers)](doc/core_layout.png)
 
