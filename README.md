@@ -65,7 +65,10 @@ folder with an empty HOME, on 2026-12-23 (run folder build/signoff/bolsterhold, 
 spec/table.md). bh_hold and bh_bootsw are simulated from their drawn, C-extracted layouts, every
 other block from its schematic, in ngspice 45. The four corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every
-landing and prints the same table, so CI's log is the record for a later commit.
+landing and prints the same table, so CI's log is the record for a later commit. That run ended
+in SIGNOFF FAIL on two pending-list errors alone (flash_kick at ff_hot was not listed, and
+hold_ripple, met at every corner, still was). The list was corrected afterwards and the whole
+run was not repeated.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -97,7 +100,7 @@ datasheet, which are not built yet.
 
 The whole channel took 1237-1395 s of transient a corner in this run, with the other benches
 running beside it on 8 cores. `make test` prints every bench's time after each run; the run as
-a whole is still above the plan's 160 core-minutes, with the channel, the offset search and the
+a whole took 303 core-minutes, above the plan's 160, with the channel, the offset search and the
 hold and track benches at reltol 1e-5 as the largest items.
 
 ![the drawn core: bh_hold (the arrays in common centroid with their dummy ring and plate drivers)](doc/core_layout.png)
