@@ -311,3 +311,34 @@ The unit test that gives d_cosim an absolute mixed-case path passed when run by 
 fresh clone with an empty HOME and no standard input ngspice kept waiting with no output after
 "Unable to open input file", and the test run hung for over ten minutes. run_ngspice now kills
 a run that outlives its time and fails it, with standard input closed; the test allows 30 s.
+
+## Where the offset comes from
+
+A DC sweep of one comparator's preamplifier (CLK low, bias generator included, 40 seeds at tt,
+a scratch deck with the kit's mismatch) puts the preamplifier's own offset at 4.35 mV sigma with
+a gain of 8.25, so the latch's share, referred through that gain, is about 4.1 mV of the 5.99 mV
+that the offset bench gives at tt. Trial sizes in the same deck, each four times the gate area
+of one device pair: the pair (16/3 um) gives 3.18 mV, the follower sinks (1.5/6 um) 3.94 mV, the
+followers (16/3 um) 4.22 mV and the poly loads 4.29 mV. The lvt PMOS pair is then the largest
+term of the preamplifier (about 3.4 mV alone), and the latch pair of 1 um2 behind a gain of 8 is
+as large. Even with every preamplifier pair at four times its area the latch keeps the comparator
+near 5 mV. Halving the latch's share needs four times its input area or twice the preamplifier
+gain. Either loads or slows OP and OM (about 9 ns now), which already set step_linearity and
+plate_settle (see "Larger followers bent the fine step"), and a faster preamplifier at twice the
+current breaks the 300 uW power row, where the channel stands at 292 uW. This is the third
+recorded attempt on offset_sigma; the row stays open with its best figure.
+
+## Decision kick at ff_hot
+
+flash_kick read 8.28 mV at ff_hot and about 1 mV elsewhere, largest at the lowest held level.
+A scratch run of the first two staircase samples at ff_hot with the comparator nodes saved shows
+the path. In reset the PMOS StrongARM's tail node LT discharges through the latch pair into the
+reset drains, to 0.44-0.73 V at ff_hot, and when CK_CMP rises it jumps to 1.89 V in 0.3 ns. The
+latch pair's gate capacitance carries that step into OP and OM (+0.3 to +0.6 V), the pair's
+drain capacitance carries it to FP (+23 to +31 mV), and the 15 follower gates carry it to VHOLD,
+which peaks 8.7 mV up 0.2 ns after the edge and relaxes within about 5 ns. At ss_cold LT stays
+higher in reset and the step is smaller. The codes of every sample are right, and the move comes
+after each decision has started, but it is the same for the wobble row and the ramp only as far
+as it depends on the held level alone. Not yet mended: a neutralising capacitor from CLKB to OP
+and OM would cancel it at one corner only, and a keeper on LT draws current through the latch
+in every reset.
