@@ -8,7 +8,7 @@ TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw crossings
+.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw crossings datasheet
 
 test: unit logic-sim signoff
 
@@ -55,6 +55,10 @@ CROSSING_BENCHES := bootsw_ron hold_array trip bias cmp_speed enc
 crossings:
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings
+
+# doc/datasheet.md and its plots from the last `make test` run in build/
+datasheet:
+	$(PYTHON) -m bolsterhold.datasheet --build build --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,78 @@
+"""Tests of the datasheet's readers."""
+
+import hashlib
+import json
+
+import pytest
+
+from bolsterhold import datasheet
+
+
+def test_figures_read_with_their_values():
+    text = "power: start\nvdd_uw = 229.962\n  vrefh_uw=36.4\nnot a figure = here too\n"
+    assert datasheet.read_figures(text) == {"vdd_uw": 229.962, "vrefh_uw": 36.4}
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_figures("total_uw = nan?\n")
+
+
+def test_codes_read_in_order():
+    text = "channel: ramp codes 0 1 2 15\nchannel: row codes 3 2\n"
+    assert datasheet.read_codes(text, "ramp") == [0, 1, 2, 15]
+    assert datasheet.read_codes(text, "row") == [3, 2]
+
+
+@pytest.mark.parametrize("text", [
+    "channel: row codes 1 2\n",
+    "channel: ramp codes 1 2\nchannel: ramp codes 1 2\n",
+    "channel: ramp codes 1 x 2\n",
+    "channel: ramp codes 1 16\n",
+])
+def test_missing_doubled_or_garbled_codes_fail(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_codes(text, "ramp")
+
+
+def test_a_changed_source_or_build_file_makes_the_run_stale(tmp_path):
+    root = tmp_path / "Root"
+    build = tmp_path / "Elsewhere"
+    (root / "ip").mkdir(parents=True)
+    (build / "layout").mkdir(parents=True)
+    (root / "ip" / "a.sp").write_text("one")
+    (build / "layout" / "a.gds").write_text("two")
+    digest = {name: hashlib.sha256(text.encode()).hexdigest()
+              for name, text in (("ip/a.sp", "one"), ("build/layout/a.gds", "two"))}
+    report = {"inputs": digest}
+    assert datasheet.stale_inputs(report, root, build) == []
+    (build / "layout" / "a.gds").write_text("three")
+    assert datasheet.stale_inputs(report, root, build) == ["build/layout/a.gds"]
+    (root / "ip" / "a.sp").unlink()
+    assert datasheet.stale_inputs(report, root, build) == ["build/layout/a.gds", "ip/a.sp"]
+
+
+def test_a_report_without_inputs_fails(tmp_path):
+    folder = tmp_path / "signoff" / "bolsterhold"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"inputs": {}}))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_report(tmp_path, tmp_path)
+
+
+def test_a_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.load_report(tmp_path, tmp_path)
+
+
+def test_rows_show_the_worst_figure_and_an_open_row():
+    report = {"figures": {"spec.power": 291.786},
+              "checks": {"spec": {"items": [
+                  {"name": "power", "status": "pass"},
+                  {"name": "cal_error", "status": "fail", "pending": "not built"}]}}}
+    lines = datasheet.figure_rows(report, [("power", "300 uW", "schematic"),
+                                           ("cal_error", "0.25 LSB", "model")])
+    assert lines[2] == "| power | 300 uW | 291.8 | pass | schematic |"
+    assert lines[3] == "| cal_error | 0.25 LSB | not measured | fail (open) | model |"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figure_rows(report, [("track_settle", "0.5 mV", "extracted")])
