@@ -162,7 +162,10 @@ module bh_seq_tb;
         next_sample();
 
         // Calibrate all rows
-        $display("calibrate, 16 rows");
+        // A code that never changes covers no bin, so the calibration fails after its check
+        // cycle and keeps the nominal table.
+        $display("calibrate, 16 rows of code 0");
+        code = 4'd0;
         mode = 2'd2;
         start = 1'b1;
         next_sample();
@@ -179,10 +182,17 @@ module bh_seq_tb;
             end
             next_sample();
         end
-        check(calibrate_cycles == 16 * 65,
+        check(calibrate_cycles == 16 * 65 + 1,
               $sformatf("calibrate took %0d cycles", calibrate_cycles));
         check(order_ok && next_row == 4'd0, "calibrate rows in order 0 to 15");
         check(done && trk_en && c == 4'd0 && f == 6'd0, "calibrate end");
+        check(fail, "calibrate on a constant code: fail not raised");
+        for (int j = 0; j < 16; j++) begin
+            tbl_addr = 4'(j);
+            #1;
+            check(tbl_data == 11'(j * 64),
+                  $sformatf("after a failed calibration, table entry %0d reads %0d", j, tbl_data));
+        end
 
         // Reset in the middle of a row
         $display("reset during a row");
