@@ -342,3 +342,19 @@ after each decision has started, but it is the same for the wobble row and the r
 as it depends on the held level alone. Not yet mended: a neutralising capacitor from CLKB to OP
 and OM would cancel it at one corner only, and a keeper on LT draws current through the latch
 in every reset.
+
+## Preamplifier loads without their temperature coefficient
+
+The preamplifier loads are res_xhigh_po, whose body resistance ngspice evaluates as a
+voltage-dependent expression, so the model's temperature coefficients (tc1 about -2.5e-3/K, tc2
+2.7e-6/K2 from 25 C) are lost and every corner simulates the loads at their 25 C value. In
+silicon they are about 22 % lower at 125 C and 17 % higher at -40 C. A scratch check scaled the
+two loads' length by that factor (93.6 um at 125 C, 140.6 um at -40 C, in place of 120 um): the
+preamplifier gain falls from 7.15 to 6.11 at ss_hot and from 6.43 to 5.62 at ff_hot and rises
+from 9.12 to 11.8 at ss_cold (DC and .ac of one comparator at tt mismatch-free), and cmp_speed
+reads 3.83 ns at ss_cold (3.25 ns without the scaling), 2.84 ns at ss_hot and 1.70 ns at ff_hot,
+with hysteresis below 0.1 mV, so cmp_decision keeps its margin. The latch's share of the offset
+grows by about 15 % at the hot corners, which the open offset_sigma row does not yet include.
+res_high_po loads of the same value (985 um long) were tried in the same deck: their substrate
+capacitance cuts the preamplifier's bandwidth from 27 MHz to 8.4 MHz at tt, too slow for the
+10 ns between the hold and the decision, so the xhigh loads stay.
