@@ -13,23 +13,23 @@ once outside those pairs, so that a block that only works on the locked corners 
 
 They were run with `make crossings`, which is
 `signoff sim crossings/crossings.toml bootsw_ron hold_array trip bias cmp_speed enc --corner
-ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high --samples 0 --out build/crossings`,
-on the circuits of commit c625bce (bh_hold and bh_bootsw extracted from their drawn layouts, the other blocks
-schematic, no mismatch). Every figure below is inside its row's limit, so no block needed a
-repair and no crossing was added as a row.
+ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high --samples 0 --out build/crossings`
+(here with `-j 2` added), on the circuits of commit c201bba (bh_hold and bh_bootsw extracted
+from their drawn layouts, the other blocks schematic, no mismatch). Every figure below is inside
+its row's limit, so no block needed a repair and no crossing was added as a row.
 
 | bench | figure | limit | ff_hot_low | ss_cold_high | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| bootsw_ron | ron_max_ohm | <= 150 | 125.3 | 69.7 | 99.1 | 97.7 |
-| hold_array | fine_span_lsb | >= 3.6 | 3.951 | 4.609 | 3.951 | 4.609 |
-| hold_array | plate_settle_mv | <= 0.05 | 0.001 | 0.0004 | 0.003 | 0.001 |
+| bootsw_ron | ron_max_ohm | <= 150 | 125.3 | 69.7 | 99.0 | 97.7 |
+| hold_array | fine_span_lsb | >= 3.6 | 3.956 | 4.043 | 3.956 | 4.043 |
+| hold_array | plate_settle_mv | <= 0.05 | 0.001 | 0.001 | 0.004 | 0.0005 |
 | trip | trip_unbracketed | 0 | 0 | 0 | 0 | 0 |
-| trip | end_shift_mv | <= 5 | 1.02 | 1.00 | 1.30 | 0.79 |
-| bias | bias_startup_pct | <= 1 | 0.142 | 0.195 | 0.090 | 0.272 |
-| bias | bias_slow_startup_pct | <= 1 | 0.0002 | 0.00004 | 0.00008 | 0 |
-| bias | bias_step_settle_ns | <= 100 | 45.4 | 46.0 | 39.3 | 54.1 |
-| bias | bias_within_vdd (V, printed) | | 1.488 | 1.801 | 1.520 | 1.740 |
-| cmp_speed | decision_ns | <= 5 | 2.30 | 1.58 | 3.03 | 1.67 |
+| trip | end_shift_mv | <= 5 | 0.87 | 0.98 | 1.31 | 0.65 |
+| bias | bias_startup_pct | <= 1 | 0.320 | 0.573 | 0.311 | 0.721 |
+| bias | bias_slow_startup_pct | <= 1 | 0.0003 | 0.0002 | 0.0002 | 0.00002 |
+| bias | bias_step_settle_ns | <= 100 | 44.3 | 67.0 | 55.3 | 67.8 |
+| bias | bias_within_vdd (V, printed) | | 1.550 | 1.795 | 1.552 | 1.778 |
+| cmp_speed | decision_ns | <= 5 | 2.34 | 1.62 | 3.34 | 1.66 |
 | enc | code_errors, bubble_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | enc | delay_ns | <= 15 | 1.4 | 1.4 | 2.0 | 1.1 |
 
