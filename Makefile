@@ -8,7 +8,8 @@ TEMP ?= 27
 ROW ?= 0
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw crossings
+.PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
+	layout-draw crossings
 
 test: unit logic-sim signoff
 
@@ -19,6 +20,39 @@ logic-sim:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv
 	vvp -n build/logic/bh_seq_tb.vvp
+
+# the logic bench, the reset test and the flow print their figures and exit 0 once they ran;
+# make logic then holds the figures to the specification's bounds
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/bh_seq_bench.vvp rtl/bh_seq.sv tests/bh_seq_rows.sv \
+		tests/bh_seq_bench.sv
+	vvp -n build/logic/bh_seq_bench.vvp
+
+reset-test:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/bh_seq_reset.vvp rtl/bh_seq.sv tests/bh_seq_reset.sv
+	vvp -n build/logic/bh_seq_reset.vvp
+
+flow:
+	sh flow/run.sh
+
+logic:
+	mkdir -p build/logic
+	@status=0; \
+	for target in logic-bench reset-test flow; do \
+		{ $(MAKE) -s $$target || echo "$$target: exit $$?" ; } 2>&1 | tee build/logic/$$target.log; \
+	done; \
+	$(PYTHON) -m bolsterhold.figures build/logic/logic-bench.log 'failures<=0' 'checks>=1' \
+		|| status=1; \
+	$(PYTHON) -m bolsterhold.figures build/logic/reset-test.log 'unknown_outputs<=0' || status=1; \
+	$(PYTHON) -m bolsterhold.figures build/logic/flow.log 'route_violations<=0' \
+		'setup_slack_ns>=0' 'hold_slack_ns>=0' || status=1; \
+	grep -h -E '^(failures|checks|unknown_outputs|route_violations|setup_slack_ns|hold_slack_ns) = ' \
+		build/logic/logic-bench.log build/logic/reset-test.log build/logic/flow.log; \
+	if grep -q -E '^(logic-bench|reset-test|flow): exit' build/logic/logic-bench.log \
+		build/logic/reset-test.log build/logic/flow.log; then status=1; fi; \
+	exit $$status
 
 cosim:
 	sh scripts/build_cosim.sh build/cosim

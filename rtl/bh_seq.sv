@@ -150,9 +150,9 @@ module bh_seq (
     // and the code read at step 0 belongs to the track sample and is ignored.
     //
     // A bin's width n_j+1 - n_j is the number of positions whose code is exactly j, so each
-    // row keeps a count of hits for codes 1 to 14. A row contains bins j and j + 1 when its
-    // first code is below j and its last code above j; the last code is never j then, so
-    // the hits counted before the last step are complete.
+    // row keeps a count of hits for codes 1 to 14. A row contains transitions j and j + 1,
+    // and so bin j, when its first code is below j and its last code above j. The last code
+    // is then never j, so the hits counted before the last step are complete.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen   <= 1'b0;
