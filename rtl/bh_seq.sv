@@ -45,7 +45,10 @@ module bh_seq (
         PHASE_SCALE
     } phase_t;
 
-    logic [10:0] level [1:15];
+    // T'_1 and T'_15 are 1 and 15 LSB in the nominal and in every scaled table, so only
+    // T'_2 to T'_14 are registers.
+    logic [9:0]  level  [1:15];
+    logic [9:0]  scaled [2:14];
     logic        start_seen;
     logic        calibrating;
     logic [3:0]  row;
@@ -73,8 +76,16 @@ module bh_seq (
     logic [11:0]              next_sum;
     logic [4:0]               next_count;
     logic [11:0]              this_width;
+    logic [6:0]               code_hits;
     logic [15:0]              next_span;
     logic [15:0]              next_level_sum;
+
+    always_comb begin
+        level[1]  = 10'd64;
+        level[15] = 10'd960;
+        for (int j = 2; j < 15; j++)
+            level[j] = scaled[j];
+    end
 
     // Read the table
     // Entry 0 is unused and reads 0.
@@ -82,14 +93,14 @@ module bh_seq (
         tbl_data = '0;
         for (int j = 1; j <= 15; j++)
             if (tbl_addr == 4'(j))
-                tbl_data = level[j];
+                tbl_data = 11'(level[j]);
     end
 
     // Corrected error of one code
     function automatic logic [10:0] corrected(input logic [3:0] k);
         logic [11:0] sum;
-        logic [10:0] low;
-        logic [10:0] high;
+        logic [9:0]  low;
+        logic [9:0]  high;
         if (k == 4'd0)
             return ERR_BOTTOM;
         if (k == 4'd15)
@@ -102,7 +113,7 @@ module bh_seq (
                 high = level[j + 1];
             end
         end
-        sum = {1'b0, low} + {1'b0, high};
+        sum = 12'(low) + 12'(high);
         return 11'((sum >> 1) - MID_SCALE);
     endfunction
 
@@ -123,7 +134,10 @@ module bh_seq (
         next_sum       = '0;
         next_count     = '0;
         this_width     = '0;
+        code_hits      = '0;
         for (int j = 1; j < 15; j++) begin
+            if (code == 4'(j))
+                code_hits = hits[j];
             if (bin_count[j] == 5'd0 || bin_sum[j] == 12'd0)
                 bin_missing = 1'b1;
             if (bin == 4'(j))
@@ -179,8 +193,8 @@ module bh_seq (
                 bin_sum[j]   <= '0;
                 bin_count[j] <= '0;
             end
-            for (int j = 1; j <= 15; j++)
-                level[j] <= ONE * 11'(j);
+            for (int j = 2; j < 15; j++)
+                scaled[j] <= 10'(ONE * 11'(j));
         end else begin
             start_seen <= start;
 
@@ -210,10 +224,10 @@ module bh_seq (
                     if (step == 7'd1)
                         first_code <= code;
                     for (int j = 1; j < 15; j++) begin
-                        if (step == 7'd1)
-                            hits[j] <= 7'(code == 4'(j));
-                        else
-                            hits[j] <= hits[j] + 7'(code == 4'(j));
+                        if (code == 4'(j))
+                            hits[j] <= (step == 7'd1) ? 7'd1 : code_hits + 7'd1;
+                        else if (step == 7'd1)
+                            hits[j] <= '0;
                     end
                 end
 
@@ -250,8 +264,8 @@ module bh_seq (
             end else if (phase == PHASE_CHECK) begin
                 // Keep the nominal table on a bin that no row covers
                 if (bin_missing) begin
-                    for (int j = 1; j <= 15; j++)
-                        level[j] <= ONE * 11'(j);
+                    for (int j = 2; j < 15; j++)
+                        scaled[j] <= 10'(ONE * 11'(j));
                     fail  <= 1'b1;
                     phase <= PHASE_ROWS;
                     busy  <= 1'b0;
@@ -284,10 +298,11 @@ module bh_seq (
                 remainder    <= '0;
                 divide_steps <= 5'(DIVIDEND_BITS);
                 if (bin == 4'd14) begin
-                    bin       <= 4'd1;
-                    level_sum <= '0;
+                    bin       <= 4'd2;
+                    level_sum <= 16'(bin_sum[1]);
                     phase     <= PHASE_SCALE;
-                    dividend  <= DIVIDEND_BITS'(next_span);
+                    dividend  <= DIVIDEND_BITS'(bin_sum[1]) * DIVIDEND_BITS'(SCALE)
+                                 + DIVIDEND_BITS'(next_span);
                     divisor   <= DIVISOR_BITS'({next_span, 1'b0});
                 end else begin
                     bin      <= bin + 4'd1;
@@ -296,11 +311,11 @@ module bh_seq (
                 end
             end else begin
                 // Scale T_j onto 1..15 LSB, rounding half up, then start the next level
-                for (int j = 1; j <= 15; j++)
+                for (int j = 2; j < 15; j++)
                     if (bin == 4'(j))
-                        level[j] <= ONE + 11'(dividend);
+                        scaled[j] <= 10'(ONE + 11'(dividend));
                 level_sum <= next_level_sum;
-                if (bin == 4'd15) begin
+                if (bin == 4'd14) begin
                     phase <= PHASE_ROWS;
                     busy  <= 1'b0;
                     done  <= 1'b1;

@@ -16,9 +16,9 @@ module bh_seq_bench;
     localparam int CONVERT_RANDOM = 200;
     localparam int SEED        = 7;
 
-    // busy cycles after the rows: the check, then 14 averages and 15 levels of 27 divide
+    // busy cycles after the rows: the check, then 14 averages and 13 levels of 27 divide
     // steps and one store each
-    localparam int ESTIMATE_CYCLES = 1 + 29 * 28;
+    localparam int ESTIMATE_CYCLES = 1 + 27 * 28;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;

@@ -1,0 +1,97 @@
+"""Route violations and slack of the sequencer's stock OpenROAD flow."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+from bolsterhold.figures import FigureError, read
+
+CORNERS = ("slow", "fast")
+UNCONSTRAINED_NS = 1e6
+ROUTE_LOG = "logs/sky130hd/bh_seq/base/5_2_route.log"
+DRC_REPORT = "reports/sky130hd/bh_seq/base/5_route_drc.rpt"
+CHECK_LOG = "check.log"
+VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\d+)")
+
+
+class ReportError(ValueError):
+    """A flow report that is missing or cannot be read."""
+
+
+def route_drc(log_text, report_text=None):
+    """Violations after the last detailed-route iteration, from the route log.
+
+    The DRC report, where the router wrote one, must list as many."""
+    counts = VIOLATIONS.findall(log_text)
+    if not counts:
+        raise ReportError("the route log holds no violation count")
+    count = int(counts[-1])
+    if report_text is not None:
+        listed = len(re.findall(r"^\s*violation type:", report_text, re.MULTILINE))
+        if listed != count:
+            raise ReportError(f"the route log counts {count} violations, the report lists {listed}")
+    return count
+
+
+def readback(text):
+    """Slack of each corner and the antenna count from the readback's log."""
+    names = [f"{kind}_slack_{corner}" for corner in CORNERS for kind in ("setup", "hold")]
+    try:
+        found = read(text, names + ["antenna_nets"])
+    except FigureError as error:
+        raise ReportError(f"readback: {error}") from None
+    for name in names:
+        if abs(found[name]) >= UNCONSTRAINED_NS:
+            raise ReportError(f"readback: {name} = {found[name]:g}, so no path is timed")
+    antennas = found["antenna_nets"]
+    if antennas < 0 or antennas != int(antennas):
+        raise ReportError(f"readback: antenna_nets = {antennas:g} is not a count")
+    return found
+
+
+def text_of(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}") from None
+
+
+def figures(work):
+    """route_violations, setup_slack_ns and hold_slack_ns of the run in work."""
+    work = pathlib.Path(work)
+    report = work / DRC_REPORT
+    drc = route_drc(text_of(work / ROUTE_LOG), text_of(report) if report.exists() else None)
+    found = readback(text_of(work / CHECK_LOG))
+    return {
+        "drc": drc,
+        "antenna_nets": int(found["antenna_nets"]),
+        "corners": {corner: (found[f"setup_slack_{corner}"], found[f"hold_slack_{corner}"])
+                    for corner in CORNERS},
+        "route_violations": drc + int(found["antenna_nets"]),
+        "setup_slack_ns": min(found[f"setup_slack_{corner}"] for corner in CORNERS),
+        "hold_slack_ns": min(found[f"hold_slack_{corner}"] for corner in CORNERS),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("work", help="the flow's WORK_HOME")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(args.work)
+    except ReportError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"flow: {result['drc']} DRC violations after detailed route, "
+          f"{result['antenna_nets']} antenna nets")
+    for corner, (setup, hold) in result["corners"].items():
+        print(f"flow: {corner} corner, setup slack {setup:.3f} ns, hold slack {hold:.3f} ns")
+    print(f"route_violations = {result['route_violations']}")
+    print(f"setup_slack_ns = {result['setup_slack_ns']:.3f}")
+    print(f"hold_slack_ns = {result['hold_slack_ns']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
