@@ -55,5 +55,6 @@ def test_the_logic_bench_passes_the_sequencer(tmp_path):
 
 @pytest.mark.parametrize("fault", ["seq_bin_end"])
 def test_the_logic_bench_catches_the_planted_fault(tmp_path, fault):
-    result = logic_bench(tmp_path, broken_copy(tmp_path, ROOT / "tests" / "faults" / f"{fault}.patch"))
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    result = logic_bench(tmp_path, broken_copy(tmp_path, patch))
     assert result["failures"] > 0
