@@ -80,6 +80,7 @@ module bh_seq (
     logic [15:0]              next_span;
     logic [15:0]              next_level_sum;
 
+    // Join the end levels and the scaled ones
     always_comb begin
         level[1]  = 10'd64;
         level[15] = 10'd960;
