@@ -6,9 +6,10 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 ROW ?= 0
+SEED ?= 3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit logic-sim signoff channel cosim clean layout layout-draw crossings
+.PHONY: test unit logic-sim signoff channel cal-model cosim clean layout layout-draw crossings
 
 test: unit logic-sim signoff
 
@@ -19,6 +20,9 @@ logic-sim:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv
 	vvp -n build/logic/bh_seq_tb.vvp
+
+cal-model:
+	$(PYTHON) -m bolsterhold.cal_model --corner '$(CORNER)' --seed '$(SEED)'
 
 cosim:
 	sh scripts/build_cosim.sh build/cosim

@@ -1,0 +1,267 @@
+bolsterhold model parameters: flash trips, array ratios, pedestal and comparator noise
+
+* supply and references through their source impedances
+Vdd vdd 0 {vdd}
+Vrefh refh_src 0 {vrefh}
+Rrefh refh_src refh 50
+Vrefl refl_src 0 {vrefl}
+Rrefl refl_src refl 50
+
+* Feed the plate drivers from their own copy of VREFH, so that the .ac drives the plates alone
+* and leaves the ladder still.
+Vplate plate_src 0 {vrefh} ac 1
+Rplate plate_src refp 50
+
+* input through 1 kOhm, the held levels of the pedestal run
+Vin vin_src 0 pwl(0 0.74 60n 0.74 60.2n 0.9 160n 0.9 160.2n 1.06)
+Rin vin_src vin 1k
+Cin vin 0 20f
+* wire estimate: input pin to the switch, about 200 um of met2
+
+* track gating as in the channel: open for the sweep and the .ac, three tracks in the transient
+Vtrk trk_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd} 142.2n 0
++ 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0)
+Rtrk trk_src trk_in 50
+Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
+
+* Hold the taps on the ladder and the comparators in reset, as they are when the switch opens.
+Vtapclk tapclk_src 0 {vdd}
+Rtapclk tapclk_src tapclk 50
+Vcmpclk cmpclk_src 0 0
+Rcmpclk cmpclk_src cmpclk 50
+
+* plate bits through 50 Ohm, all low until the .ac sets them
+Vc0 c0_src 0 0
+Vc1 c1_src 0 0
+Vc2 c2_src 0 0
+Vc3 c3_src 0 0
+Vf0 f0_src 0 0
+Vf1 f1_src 0 0
+Vf2 f2_src 0 0
+Vf3 f3_src 0 0
+Vf4 f4_src 0 0
+Vf5 f5_src 0 0
+Rc0 c0_src pc0 50
+Rc1 c1_src pc1 50
+Rc2 c2_src pc2 50
+Rc3 c3_src pc3 50
+Rf0 f0_src pf0 50
+Rf1 f1_src pf1 50
+Rf2 f2_src pf2 50
+Rf3 f3_src pf3 50
+Rf4 f4_src pf4 50
+Rf5 f5_src pf5 50
+
+* Sweep VHOLD through 1 kOhm for the trips and the noise. The .ac opens this path and keeps
+* the held level through 10 MOhm, whose admittance is 0.5 % of Csum's at 1 MHz.
+Vsweep sweep_src 0 0.9 ac 1
+Rsweep sweep_src vhold 1k
+Vlevel level_src 0 0.9
+Rlevel level_src vhold 10meg
+
+* front end
+Xsw vin vhold trk vdd 0 bh_bootsw
+Xhold vhold pc0 pc1 pc2 pc3 pf0 pf1 pf2 pf3 pf4 pf5 refp vdd 0 bh_hold
+Cvhold vhold 0 15f
+* wire estimate: VHOLD on met4 to 15 comparator inputs, about 250 um
+
+* ladder, bias and the 15 comparators with the encoder as their load
+Xladder refh refl tapclk vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr14 vr15
++ vdd 0 bh_ladder
+Xbias nb vdd 0 bh_bias
+Xcmp1 vhold vr1 cmpclk nb vdd 0 bh_cmp_front
+Xcmp2 vhold vr2 cmpclk nb vdd 0 bh_cmp_front
+Xcmp3 vhold vr3 cmpclk nb vdd 0 bh_cmp_front
+Xcmp4 vhold vr4 cmpclk nb vdd 0 bh_cmp_front
+Xcmp5 vhold vr5 cmpclk nb vdd 0 bh_cmp_front
+Xcmp6 vhold vr6 cmpclk nb vdd 0 bh_cmp_front
+Xcmp7 vhold vr7 cmpclk nb vdd 0 bh_cmp_front
+Xcmp8 vhold vr8 cmpclk nb vdd 0 bh_cmp_front
+Xcmp9 vhold vr9 cmpclk nb vdd 0 bh_cmp_front
+Xcmp10 vhold vr10 cmpclk nb vdd 0 bh_cmp_front
+Xcmp11 vhold vr11 cmpclk nb vdd 0 bh_cmp_front
+Xcmp12 vhold vr12 cmpclk nb vdd 0 bh_cmp_front
+Xcmp13 vhold vr13 cmpclk nb vdd 0 bh_cmp_front
+Xcmp14 vhold vr14 cmpclk nb vdd 0 bh_cmp_front
+Xcmp15 vhold vr15 cmpclk nb vdd 0 bh_cmp_front
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep the held value across the window with every preamplifier on it
+echo "model_params: DC sweep of VHOLD, 0.72 to 1.08 V"
+dc vsweep 0.72 1.08 5m
+let d1 = v(xcmp1.op) - v(xcmp1.om)
+let d2 = v(xcmp2.op) - v(xcmp2.om)
+let d3 = v(xcmp3.op) - v(xcmp3.om)
+let d4 = v(xcmp4.op) - v(xcmp4.om)
+let d5 = v(xcmp5.op) - v(xcmp5.om)
+let d6 = v(xcmp6.op) - v(xcmp6.om)
+let d7 = v(xcmp7.op) - v(xcmp7.om)
+let d8 = v(xcmp8.op) - v(xcmp8.om)
+let d9 = v(xcmp9.op) - v(xcmp9.om)
+let d10 = v(xcmp10.op) - v(xcmp10.om)
+let d11 = v(xcmp11.op) - v(xcmp11.om)
+let d12 = v(xcmp12.op) - v(xcmp12.om)
+let d13 = v(xcmp13.op) - v(xcmp13.om)
+let d14 = v(xcmp14.op) - v(xcmp14.om)
+let d15 = v(xcmp15.op) - v(xcmp15.om)
+wrdata sweep.txt v(vhold) d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+let vddnow = v(vdd)[0]
+set vddval = "$&vddnow"
+
+* Print the latch thresholds at the sweep's last point. The latch is in reset with the drains of
+* each pair held alike, so the difference within a pair is its mismatch.
+print @m.xcmp1.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp1.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp1.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp1.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp1.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp1.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp2.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp2.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp2.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp2.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp2.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp2.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp3.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp3.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp3.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp3.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp3.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp3.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp4.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp4.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp4.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp4.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp4.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp4.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp5.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp5.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp5.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp5.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp5.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp5.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp6.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp6.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp6.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp6.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp6.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp6.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp7.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp7.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp7.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp7.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp7.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp7.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp8.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp8.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp8.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp8.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp8.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp8.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp9.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp9.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp9.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp9.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp9.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp9.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp10.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp10.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp10.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp10.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp10.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp10.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp11.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp11.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp11.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp11.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp11.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp11.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp12.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp12.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp12.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp12.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp12.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp12.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp13.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp13.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp13.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp13.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp13.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp13.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp14.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp14.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp14.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp14.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp14.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp14.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp15.xlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp15.xln.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp15.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp15.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+print @m.xcmp15.xm5.msky130_fd_pr__nfet_01v8_lvt[vth]
+print @m.xcmp15.xm6.msky130_fd_pr__nfet_01v8_lvt[vth]
+destroy all
+alter vsweep dc = 0.9
+
+* Estimate the noise of comparator 8 at its tap from .noise. Devices are silent in transient,
+* so the model's comparator noise is this estimate. The latch's own noise is left out.
+echo "model_params: .noise of comparator 8"
+noise v(xcmp8.op, xcmp8.om) vsweep dec 20 1k 10g
+echo "noise_out_v = $&onoise_total"
+destroy all
+
+* Take each plate bit's share of Csum from an .ac of VHOLD held at 0.90 V, then the whole fine
+* array's at 0.76, 0.90 and 1.04 V. Every share is taken against the run with all bits low.
+alter rsweep = 1e12
+echo "model_params: .ac of the hold node"
+ac lin 1 1meg 1meg
+let share = mag(v(vhold) / v(refp))
+echo "ac_none = $&share"
+destroy all
+foreach bit vc0 vc1 vc2 vc3 vf0 vf1 vf2 vf3 vf4 vf5
+  alter $bit dc = $vddval
+  ac lin 1 1meg 1meg
+  let share = mag(v(vhold) / v(refp))
+  echo "ac_$bit = $&share"
+  destroy all
+  alter $bit dc = 0
+end
+alter vf0 dc = $vddval
+alter vf1 dc = $vddval
+alter vf2 dc = $vddval
+alter vf3 dc = $vddval
+alter vf4 dc = $vddval
+alter vf5 dc = $vddval
+foreach level 0.76 0.9 1.04
+  alter vlevel dc = $level
+  ac lin 1 1meg 1meg
+  let share = mag(v(vhold) / v(refp))
+  echo "ac_fine_$level = $&share"
+  destroy all
+end
+alter vf0 dc = 0
+alter vf1 dc = 0
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf4 dc = 0
+alter vf5 dc = 0
+
+* Track 0.74, 0.90 and 1.06 V for 40 ns each and read the held value 6 ns after each opening.
+echo "model_params: switch and hold transient"
+alter rlevel = 1e12
+alter vlevel dc = 0.74
+tran 1n 250n
+meas tran held_074 find v(vhold) at=48n
+meas tran held_090 find v(vhold) at=148n
+meas tran held_106 find v(vhold) at=248n
+echo "held_074_v = $&held_074"
+echo "held_090_v = $&held_090"
+echo "held_106_v = $&held_106"
+echo "model_params: done"
+.endc
+
+.end

@@ -1,0 +1,475 @@
+"""Real-number model of the channel: its parameters, its runs and its figures."""
+
+import math
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from bolsterhold import estimate, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TRANSITIONS = estimate.TRANSITIONS
+LSB_MV = measure.LSB_MV
+ROW_INPUT = 0.74
+HELD_LEVELS = (0.76, 0.9, 1.04)
+PEDESTAL_LEVELS = (0.74, 0.9, 1.06)
+COARSE_BITS = ("c0", "c1", "c2", "c3")
+FINE_BITS = ("f0", "f1", "f2", "f3", "f4", "f5")
+LATCH_PAIRS = (("ln", "lp"), ("m4", "m3"), ("m5", "m6"))
+SR_LATCH_NODES = {"Q", "QB", "SETB", "RESETB", "SQ", "SQB"}
+SWEEP_FILE = "sweep.txt"
+FAILED_FIGURE = 99.0
+
+
+class ModelError(RuntimeError):
+    """A model input, run or result that cannot be used."""
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+# ---- the comparator front end ----------------------------------------------------------------
+
+def comparator_front(netlist_text):
+    """bh_cmp without its SR latch and output inverters, as subcircuit bh_cmp_front.
+
+    The parameter decks need the preamplifier and the StrongARM devices at their operating
+    point, and every device costs setup time in ngspice, so the devices that only drive Q and QB
+    are left out. The subcircuit is cut from the netlist that is simulated, never retyped.
+    """
+    text = netlist_text.replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+bh_cmp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ModelError("the netlist holds no bh_cmp subcircuit")
+    ports = match.group(1).split()
+    if [port.upper() for port in ports] != ["INP", "INN", "CLK", "NB", "Q", "QB", "VDD", "VSS"]:
+        raise ModelError(f"bh_cmp has ports {' '.join(ports)}, expected INP INN CLK NB Q QB VDD VSS")
+    kept, dropped = [], 0
+    for line in match.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].upper() in "XM" and any(node.upper() in SR_LATCH_NODES
+                                               for node in words[1:5]):
+            dropped += 1
+            continue
+        kept.append(line.split("$")[0].rstrip())
+    if dropped == 0:
+        raise ModelError("no SR latch device was found in bh_cmp")
+    body = ["* bh_cmp without its SR latch, for the model's parameter decks",
+            ".subckt bh_cmp_front INP INN CLK NB VDD VSS"] + kept + [".ends bh_cmp_front"]
+    return "\n".join(body) + "\n"
+
+
+def params_deck(deck_text, includes):
+    """The parameter bench's body after its title, behind the header, netlist and front end."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith("."):
+        raise ModelError("the parameter bench has no title line")
+    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + lines[1:]) + "\n"
+
+
+# ---- reading the parameter run -----------------------------------------------------------------
+
+PRINTED = re.compile(r"^\s*@m\.xcmp(\d+)\.x(\w+)\.m\w+\[vth\]\s*=\s*(\S+)\s*$", re.I)
+
+
+def read_thresholds(text):
+    """Threshold of each latch device by comparator and device name, from ngspice's print."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise ModelError(f"threshold {match.group(3)!r} is not a number")
+            found[(int(match.group(1)), match.group(2).lower())] = value
+    needed = [(k, device) for k in range(1, TRANSITIONS + 1)
+              for pair in LATCH_PAIRS for device in pair]
+    missing = [f"x{device} of comparator {k}" for k, device in needed if (k, device) not in found]
+    if missing:
+        raise ModelError("thresholds missing from the run: " + ", ".join(missing[:4])
+                         + (" and more" if len(missing) > 4 else ""))
+    return found
+
+
+def latch_offsets(thresholds):
+    """Latch offset of each comparator at the preamplifier output (OP - OM), in V.
+
+    Each pair's threshold magnitudes are differenced so that a positive figure needs OP above
+    OM to set Q: a weaker XLN (gate OM), a weaker XM4 or a stronger XM6 all do. Each pair is
+    taken at full weight, which is an estimate, not a simulation of the regeneration.
+    """
+    offsets = {}
+    for k in range(1, TRANSITIONS + 1):
+        total = 0.0
+        for against, towards in LATCH_PAIRS:
+            total += abs(thresholds[(k, against)]) - abs(thresholds[(k, towards)])
+        offsets[k] = total
+    return offsets
+
+
+def read_sweep(text):
+    """VHOLD and the 15 preamplifier outputs (OP - OM) of the DC sweep's wrdata table."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ModelError("the sweep table holds fewer than two points")
+    header = [name.lower() for name in lines[0]]
+    wanted = ["v(vhold)"] + [f"d{k}" for k in range(1, TRANSITIONS + 1)]
+    for name in wanted:
+        if name not in header:
+            raise ModelError(f"{name} is missing from the sweep table")
+    columns = [header.index(name) for name in wanted]
+    inputs, outputs = [], {k: [] for k in range(1, TRANSITIONS + 1)}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise ModelError(f"line {number} of the sweep table has {len(fields)} fields, "
+                             f"expected {len(header)}")
+        try:
+            row = [float(fields[c]) for c in columns]
+        except ValueError:
+            raise ModelError(f"line {number} of the sweep table is not numeric")
+        inputs.append(row[0])
+        for k in range(1, TRANSITIONS + 1):
+            outputs[k].append(row[k])
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise ModelError("the sweep's VHOLD does not rise at every point")
+    return inputs, outputs
+
+
+def crossing(inputs, outputs, level):
+    """Input at which outputs rises through level, by linear interpolation, and the slope there.
+
+    The output must cross exactly once, from below.
+    """
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise ModelError("a sweep needs at least two points of input and output")
+    found = None
+    for i in range(len(inputs) - 1):
+        low, high = outputs[i] - level, outputs[i + 1] - level
+        if (low < 0 <= high) or (low > 0 >= high):
+            if high < low:
+                raise ModelError(f"the output falls through {level:.4g} V at "
+                                 f"{inputs[i]:.4f} V")
+            if found is not None:
+                raise ModelError(f"the output crosses {level:.4g} V more than once")
+            share = -low / (high - low)
+            slope = (outputs[i + 1] - outputs[i]) / (inputs[i + 1] - inputs[i])
+            found = (inputs[i] + share * (inputs[i + 1] - inputs[i]), slope)
+    if found is None:
+        raise ModelError(f"the output never crosses {level:.4g} V in "
+                         f"{inputs[0]:.3f}-{inputs[-1]:.3f} V")
+    return found
+
+
+def trip_points(inputs, outputs, offsets):
+    """Trip point of every comparator, in V: where OP - OM reaches its latch offset."""
+    trips, gains = {}, {}
+    for k in range(1, TRANSITIONS + 1):
+        trips[k], gains[k] = crossing(inputs, outputs[k], offsets[k])
+        if not gains[k] > 0:
+            raise ModelError(f"comparator {k} has no gain at its trip")
+    return trips, gains
+
+
+def array_shares(figures):
+    """Each plate bit's share of Csum at 0.90 V, and the fine array's share at each level."""
+    shares = {}
+    base = figures["ac_none"]
+    for bit in COARSE_BITS + FINE_BITS:
+        shares[bit] = figures[f"ac_v{bit}"] - base
+    fine = {}
+    for level in HELD_LEVELS:
+        fine[level] = figures[f"ac_fine_{level:g}"] - base
+    for name, value in list(shares.items()) + [(f"fine at {k:g} V", v) for k, v in fine.items()]:
+        if not 0 < value < 1:
+            raise ModelError(f"share of {name} is {value:.4g}, outside 0-1")
+    return shares, fine
+
+
+AC_FIGURES = (["ac_none"]
+              + ["ac_fine_" + f"{level:g}" for level in HELD_LEVELS]
+              + ["ac_v" + bit for bit in COARSE_BITS + FINE_BITS])
+HELD_FIGURES = ["held_074_v", "held_090_v", "held_106_v"]
+
+
+def parameters(log_text, sweep_text, vrefh, vrefl):
+    """Every model parameter from one run of the parameter bench."""
+    thresholds = read_thresholds(log_text)
+    offsets = latch_offsets(thresholds)
+    inputs, outputs = read_sweep(sweep_text)
+    trips, gains = trip_points(inputs, outputs, offsets)
+    figures = measure.read_figures(log_text, AC_FIGURES + HELD_FIGURES + ["noise_out_v"])
+    shares, fine = array_shares(figures)
+
+    # refer the latch offset and the noise to the input
+    noise = figures["noise_out_v"] / gains[8]
+    if not noise > 0:
+        raise ModelError(f"comparator noise {noise:.4g} V is not positive")
+
+    result = {"vrefh": vrefh, "vrefl": vrefl, "noise_rms": noise}
+    for k in range(1, TRANSITIONS + 1):
+        result[f"trip{k}"] = trips[k]
+        result[f"latch_offset{k}"] = offsets[k] / gains[k]
+    for bit, share in shares.items():
+        result[f"share_{bit}"] = share
+    for level, share in fine.items():
+        result[f"fine_share_{round(level * 100):03d}"] = share
+    for level, name in zip(PEDESTAL_LEVELS, HELD_FIGURES):
+        result[f"pedestal_{round(level * 100):03d}"] = figures[name] - level
+    return result
+
+
+# ---- the parameter file ------------------------------------------------------------------------
+
+PARAMETER_NAMES = (["vrefh", "vrefl", "noise_rms"]
+                   + [f"trip{k}" for k in range(1, TRANSITIONS + 1)]
+                   + [f"share_{bit}" for bit in COARSE_BITS + FINE_BITS]
+                   + [f"fine_share_{round(level * 100):03d}" for level in HELD_LEVELS]
+                   + [f"pedestal_{round(level * 100):03d}" for level in PEDESTAL_LEVELS])
+
+
+def write_parameters(path, values, sources):
+    """The model's parameter file: one 'name value' line each, after comment lines."""
+    lines = [f"# {line}" for line in sources]
+    for name in PARAMETER_NAMES:
+        if name not in values or not math.isfinite(values[name]):
+            raise ModelError(f"parameter {name} has no value")
+        lines.append(f"{name} {values[name]:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(text):
+    """The parameter file back, every name present once and numeric."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"line {number} of the parameter file is not 'name value'")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ModelError(f"parameter {fields[0]} is not a number: {fields[1]!r}")
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {fields[0]} is {value}")
+        if fields[0] in values:
+            raise ModelError(f"parameter {fields[0]} is given twice")
+        values[fields[0]] = value
+    missing = [name for name in PARAMETER_NAMES if name not in values]
+    if missing:
+        raise ModelError("parameters missing: " + ", ".join(missing))
+    return values
+
+
+# ---- figures of the calibration ------------------------------------------------------------------
+
+def pedestal_at(values, vin):
+    """Pedestal at vin, by the parabola through the three measured levels."""
+    points = [(level, values[f"pedestal_{round(level * 100):03d}"]) for level in PEDESTAL_LEVELS]
+    total = 0.0
+    for i, (xi, yi) in enumerate(points):
+        term = yi
+        for j, (xj, _) in enumerate(points):
+            if j != i:
+                term *= (vin - xj) / (xi - xj)
+        total += term
+    return total
+
+
+def true_levels(values):
+    """Input transition levels: the VIN at which VIN plus its pedestal reaches each trip."""
+    levels = []
+    for k in range(1, TRANSITIONS + 1):
+        trip = values[f"trip{k}"]
+        vin = trip - pedestal_at(values, trip)
+        for _ in range(20):
+            vin = trip - pedestal_at(values, vin)
+        levels.append(vin)
+    return levels
+
+
+def endpoint_fit(levels):
+    """Levels in LSB after the endpoint fit: the first at 1 LSB, the last at 15 LSB."""
+    if len(levels) != TRANSITIONS:
+        raise ModelError(f"{TRANSITIONS} levels are needed, got {len(levels)}")
+    span = levels[-1] - levels[0]
+    if not span > 0:
+        raise ModelError("the last level does not lie above the first")
+    return [1 + 14 * (level - levels[0]) / span for level in levels]
+
+
+def level_errors(table, truth_lsb):
+    """Error of each table entry (1/64 LSB) against the true fitted levels (LSB)."""
+    if len(table) != TRANSITIONS or len(truth_lsb) != TRANSITIONS:
+        raise ModelError("the table and the true levels each hold 15 entries")
+    return [entry / estimate.ONE - truth for entry, truth in zip(table, truth_lsb)]
+
+
+def worst_error(errors):
+    if not errors:
+        raise ModelError("no level errors")
+    return max(abs(error) for error in errors)
+
+
+# ---- running the parameter bench -----------------------------------------------------------------
+
+def netlist_text(path, depth=0):
+    """A netlist file with its .include lines put in place, one level of files deep at most two."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"netlist {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and depth < 2:
+            target = Path(words[1].strip('"'))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines.append(netlist_text(target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def extract(folder, header, netlist, vrefh, vrefl, seconds=600):
+    """Run the parameter bench on header and netlist in folder, and return the parameters."""
+    from bolsterhold import channel
+
+    started = time.monotonic()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    front = folder / "bh_cmp_front.spice"
+    front.write_text(comparator_front(netlist_text(netlist)))
+    bench = ROOT / "bench" / "model_params.sp"
+    if not bench.exists():
+        raise ModelError(f"the parameter bench {bench} is missing")
+    sweep = folder / SWEEP_FILE
+    if sweep.exists():
+        sweep.unlink()
+    deck = params_deck(bench.read_text(), [Path(header).resolve(), Path(netlist).resolve(),
+                                           front.resolve()])
+    try:
+        log = channel.run_ngspice(deck, folder, "model_params", ("model_params:",), seconds)
+    except channel.ChannelError as error:
+        raise ModelError(str(error))
+    say(f"parameter bench took {time.monotonic() - started:.1f} s")
+    if not sweep.exists():
+        raise ModelError(f"the parameter bench wrote no sweep table ({sweep})")
+    return parameters(log, sweep.read_text(), vrefh, vrefl)
+
+
+# ---- running the real-number model --------------------------------------------------------------
+
+# The sequencer reads out its nominal table until its estimation datapath is merged. While this
+# is False the figure takes the table of the Python reference; once it is True the two tables
+# must agree.
+SEQUENCER_ESTIMATES = False
+SOURCES = ("model/bh_model.sv", "model/bh_model_tb.sv", "rtl/bh_seq.sv")
+ROW_LINE = re.compile(r"^model: row (\d+):((?: \d+)+)\s*$")
+TABLE_LINE = re.compile(r"^model: table (\d+) (\d+)\s*$")
+FAIL_LINE = re.compile(r"^model: fail ([01])\s*$")
+
+
+def build_model(folder):
+    """Compile the model, its run and bh_seq with Icarus into folder."""
+    target = Path(folder) / "model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / s) for s in SOURCES]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError("iverilog is not on PATH")
+    if result.returncode != 0 or not target.exists():
+        raise ModelError("the model did not compile: " + (result.stderr.strip() or "no output"))
+    return target
+
+
+def run_model(vvp, parameter_file, seed, row=None, noiseless=False, vin=ROW_INPUT):
+    """Run the compiled model and return its output; row selects one row instead of CALIBRATE."""
+    command = ["vvp", "-n", str(vvp), f"+params={parameter_file}", f"+seed={seed}",
+               f"+vin={vin}"]
+    if row is not None:
+        command += ["+row", f"+row={row}"]
+    if noiseless:
+        command.append("+noiseless")
+    try:
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+    except FileNotFoundError:
+        raise ModelError("vvp is not on PATH")
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if line.startswith("model:") and not line.startswith(("model: row", "model: table")):
+            print(line.rstrip(), flush=True)
+    status = process.wait()
+    text = "".join(lines)
+    if status != 0 or "model: failed" in text or "model: done" not in text:
+        failed = [line for line in lines if "failed" in line or "FATAL" in line.upper()]
+        raise ModelError("the model run failed"
+                         + (f": {failed[0].strip()}" if failed else f" (exit status {status})"))
+    return text
+
+
+def read_model_output(text, rows_expected):
+    """Rows of codes, the sequencer's table and its FAIL flag from a model run."""
+    rows, table, fail = {}, {}, None
+    for line in text.splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            rows[int(match.group(1))] = [int(code) for code in match.group(2).split()]
+            continue
+        match = TABLE_LINE.match(line)
+        if match:
+            table[int(match.group(1))] = int(match.group(2))
+            continue
+        match = FAIL_LINE.match(line)
+        if match:
+            fail = int(match.group(1))
+    missing = [r for r in rows_expected if r not in rows]
+    if missing:
+        raise ModelError("rows missing from the model run: " + ", ".join(map(str, missing)))
+    for r in rows_expected:
+        estimate.check_row(rows[r])
+    if sorted(table) != list(range(1, TRANSITIONS + 1)):
+        raise ModelError("the model run did not read out 15 table entries")
+    if fail is None:
+        raise ModelError("the model run did not report FAIL")
+    return [rows[r] for r in rows_expected], [table[j] for j in range(1, TRANSITIONS + 1)], fail
+
+
+def calibration_figures(values, rows, sequencer_table, sequencer_fail):
+    """Both tables, the true levels and the errors; the figure uses the table that counts."""
+    reference, reference_fail = estimate.estimate(rows)
+    if SEQUENCER_ESTIMATES:
+        if sequencer_table != reference or bool(sequencer_fail) != reference_fail:
+            raise ModelError("bh_seq's table differs from the Python reference's")
+        table = sequencer_table
+    else:
+        if sequencer_table != estimate.nominal_table():
+            raise ModelError("bh_seq no longer reads out the nominal table: its estimation "
+                             "datapath is in, so SEQUENCER_ESTIMATES must be set")
+        table = reference
+    truth = endpoint_fit(true_levels(values))
+    errors = level_errors(table, truth)
+    return {"reference": reference, "reference_fail": reference_fail, "table": table,
+            "truth": truth, "errors": errors, "worst": worst_error(errors)}
+
+
+def smallest_cover(rows):
+    """Fewest rows that contain a whole bin, over bins 1 to 14."""
+    counts = [0] * TRANSITIONS
+    for codes in rows:
+        for j in estimate.row_widths(codes):
+            counts[j] += 1
+    return min(counts[1:])
+
+
+def fine_span_lsb(values):
+    """Span of the 63 fine steps at the held level where they are smallest, in LSB."""
+    smallest = min(values[f"fine_share_{round(level * 100):03d}"] for level in HELD_LEVELS)
+    return smallest * values["vrefh"] / (LSB_MV / 1000.0)
