@@ -22,6 +22,7 @@ Cin vin 0 20f
 Vtrk trk_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd} 142.2n 0
 + 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0)
 Rtrk trk_src trk_in 50
+Rtrkoff trk_in 0 1meg
 Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
 
 * Hold the taps on the ladder and the comparators in reset, as they are when the switch opens.
@@ -54,7 +55,7 @@ Rf5 f5_src pf5 50
 
 * Sweep VHOLD through 1 kOhm for the trips and the noise. The .ac opens this path and keeps
 * the held level through 10 MOhm, whose admittance is 0.5 % of Csum's at 1 MHz.
-Vsweep sweep_src 0 0.9 ac 1
+Vsweep sweep_src 0 dc 0.9 ac 1 pwl(0 0.72 4u 1.08 8u 0.72)
 Rsweep sweep_src vhold 1k
 Vlevel level_src 0 0.9
 Rlevel level_src vhold 10meg
@@ -90,9 +91,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* sweep the held value across the window with every preamplifier on it
-echo "model_params: DC sweep of VHOLD, 0.72 to 1.08 V"
-dc vsweep 0.72 1.08 5m
+* Ramp the held value up and down across the window with every preamplifier on it, the switch
+* held open. A DC sweep would do, but under the HSPICE compatibility mode every point of it
+* starts again from gmin stepping and one point came to a false operating point. The preamplifier
+* lags the ramp alike on the way up and down, so the mean of the two crossings has no lag.
+echo "model_params: ramp of VHOLD, 0.72 to 1.08 V and back in 8 us"
+alter rtrk = 1e12
+tran 50n 8u
 let d1 = v(xcmp1.op) - v(xcmp1.om)
 let d2 = v(xcmp2.op) - v(xcmp2.om)
 let d3 = v(xcmp3.op) - v(xcmp3.om)
@@ -110,6 +115,7 @@ let d14 = v(xcmp14.op) - v(xcmp14.om)
 let d15 = v(xcmp15.op) - v(xcmp15.om)
 wrdata sweep.txt v(vhold) d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 let vddnow = v(vdd)[0]
+alter rtrk = 50
 set vddval = "$&vddnow"
 
 * Print the latch thresholds at the sweep's last point. The latch is in reset with the drains of

@@ -112,8 +112,8 @@ def latch_offsets(thresholds):
     return offsets
 
 
-def read_sweep(text):
-    """VHOLD and the 15 preamplifier outputs (OP - OM) of the DC sweep's wrdata table."""
+def read_sweep(text, vdd_bound=2.0):
+    """VHOLD and the 15 preamplifier outputs (OP - OM) of the ramp's wrdata table."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
         raise ModelError("the sweep table holds fewer than two points")
@@ -132,46 +132,58 @@ def read_sweep(text):
             row = [float(fields[c]) for c in columns]
         except ValueError:
             raise ModelError(f"line {number} of the sweep table is not numeric")
+        if any(not math.isfinite(value) or abs(value) > vdd_bound for value in row):
+            raise ModelError(f"line {number} of the sweep table lies outside the supplies, "
+                             "a false operating point")
         inputs.append(row[0])
         for k in range(1, TRANSITIONS + 1):
             outputs[k].append(row[k])
-    if any(b <= a for a, b in zip(inputs, inputs[1:])):
-        raise ModelError("the sweep's VHOLD does not rise at every point")
     return inputs, outputs
 
 
-def crossing(inputs, outputs, level):
-    """Input at which outputs rises through level, by linear interpolation, and the slope there.
-
-    The output must cross exactly once, from below.
-    """
+def crossings(inputs, outputs, level):
+    """Inputs at which outputs crosses level, each with its direction (+1 rising, -1 falling)
+    and the slope of outputs against inputs there, by linear interpolation."""
     if len(inputs) != len(outputs) or len(inputs) < 2:
         raise ModelError("a sweep needs at least two points of input and output")
-    found = None
+    found = []
     for i in range(len(inputs) - 1):
         low, high = outputs[i] - level, outputs[i + 1] - level
         if (low < 0 <= high) or (low > 0 >= high):
-            if high < low:
-                raise ModelError(f"the output falls through {level:.4g} V at "
-                                 f"{inputs[i]:.4f} V")
-            if found is not None:
-                raise ModelError(f"the output crosses {level:.4g} V more than once")
+            step = inputs[i + 1] - inputs[i]
+            if step == 0:
+                raise ModelError(f"the output crosses {level:.4g} V with the input still")
             share = -low / (high - low)
-            slope = (outputs[i + 1] - outputs[i]) / (inputs[i + 1] - inputs[i])
-            found = (inputs[i] + share * (inputs[i + 1] - inputs[i]), slope)
-    if found is None:
-        raise ModelError(f"the output never crosses {level:.4g} V in "
-                         f"{inputs[0]:.3f}-{inputs[-1]:.3f} V")
+            found.append((inputs[i] + share * step, 1 if high > low else -1,
+                          (outputs[i + 1] - outputs[i]) / step))
     return found
+
+
+def ramp_crossing(inputs, outputs, level):
+    """Trip of one comparator on an up-and-down ramp: the mean of the input where the output
+    rises through level on the way up and falls through it on the way down, so that a lag
+    common to both cancels. Each must happen exactly once, and the gain must be positive."""
+    top = max(range(len(inputs)), key=lambda i: inputs[i])
+    if top == 0 or top == len(inputs) - 1:
+        raise ModelError("the sweep does not rise and then fall")
+    up = crossings(inputs[:top + 1], outputs[:top + 1], level)
+    down = crossings(inputs[top:], outputs[top:], level)
+    if len(up) != 1 or len(down) != 1:
+        raise ModelError(f"the output crosses {level:.4g} V {len(up)} times on the way up and "
+                         f"{len(down)} times on the way down, expected once each")
+    (rise, rise_direction, rise_slope), (fall, fall_direction, fall_slope) = up[0], down[0]
+    if rise_direction != 1 or fall_direction != -1:
+        raise ModelError(f"the output moves against the input at {level:.4g} V")
+    if not (rise_slope > 0 and fall_slope > 0):
+        raise ModelError("the comparator has no gain at its trip")
+    return (rise + fall) / 2, (rise_slope + fall_slope) / 2
 
 
 def trip_points(inputs, outputs, offsets):
     """Trip point of every comparator, in V: where OP - OM reaches its latch offset."""
     trips, gains = {}, {}
     for k in range(1, TRANSITIONS + 1):
-        trips[k], gains[k] = crossing(inputs, outputs[k], offsets[k])
-        if not gains[k] > 0:
-            raise ModelError(f"comparator {k} has no gain at its trip")
+        trips[k], gains[k] = ramp_crossing(inputs, outputs[k], offsets[k])
     return trips, gains
 
 
