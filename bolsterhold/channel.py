@@ -10,7 +10,7 @@ import threading
 import time
 from pathlib import Path
 
-from bolsterhold import estimate, measure
+from bolsterhold import estimate, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A/libs.tech/combined"
@@ -459,6 +459,8 @@ def run(folder, includes, vdd, row):
     trip_log = run_ngspice(trip_deck(trip_path.read_text(), includes), folder, "trip",
                            ("trip:",))
     show(width_figures(widths, step, read_trips(trip_log, widths)))
+    held = value_at(times, values["xchan.vhold"], ((RAMP_SAMPLES + 1) * PERIOD_NS + HOLD_READ_NS) * 1e-9)
+    show(model.agreement_figures(folder, trip_log, widths, step, held, VREFH, VREFL))
     say(f"done in {time.monotonic() - started:.0f} s")
 
 
@@ -527,7 +529,7 @@ def main(argv=None):
             includes = [header, netlist]
             say(f"process {arguments.corner}, VDD {vdd} V, {temp} C, run folder {folder}")
         run(folder, includes, vdd, row)
-    except (ChannelError, measure.MeasureError, estimate.RowError) as error:
+    except (ChannelError, measure.MeasureError, estimate.RowError, model.ModelError) as error:
         print(f"channel: failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

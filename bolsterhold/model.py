@@ -485,3 +485,66 @@ def fine_span_lsb(values):
     """Span of the 63 fine steps at the held level where they are smallest, in LSB."""
     smallest = min(values[f"fine_share_{round(level * 100):03d}"] for level in HELD_LEVELS)
     return smallest * values["vrefh"] / (LSB_MV / 1000.0)
+
+
+# ---- agreement with the transistor channel -------------------------------------------------------
+
+def agreement_parameters(trips_mv, step_mv, held_v, vrefh, vrefl):
+    """Model parameters for the channel's row: its trip bench, its fine step and its held level.
+
+    The fine bits are taken as binary multiples of the measured step, flat over the held level,
+    and the pedestal as the held level less the row's input. Row 0 moves no coarse bit, so the
+    coarse shares are zero.
+    """
+    if not step_mv > 0:
+        raise ModelError(f"fine step {step_mv} mV is not positive")
+    unit = step_mv / 1000.0 / vrefh
+    values = {"vrefh": vrefh, "vrefl": vrefl, "noise_rms": 0.0}
+    for k in range(1, TRANSITIONS + 1):
+        if k not in trips_mv:
+            raise ModelError(f"trip point {k} is missing from the trip bench")
+        values[f"trip{k}"] = trips_mv[k] / 1000.0
+    for bit in COARSE_BITS:
+        values[f"share_{bit}"] = 0.0
+    for k, bit in enumerate(FINE_BITS):
+        values[f"share_{bit}"] = unit * (1 << k)
+    for level in HELD_LEVELS:
+        values[f"fine_share_{round(level * 100):03d}"] = unit * 63
+    for level in PEDESTAL_LEVELS:
+        values[f"pedestal_{round(level * 100):03d}"] = held_v - ROW_INPUT
+    return values
+
+
+def width_agreement(model_widths, channel_widths, step_mv):
+    """Largest difference of the row's bin widths between model and transistors, in mV."""
+    if not channel_widths:
+        raise ModelError("the transistor row holds no whole bin")
+    if set(model_widths) != set(channel_widths):
+        raise ModelError(f"the model row holds bins {sorted(model_widths)}, the transistor row "
+                         f"{sorted(channel_widths)}")
+    return max(abs(model_widths[j] - channel_widths[j]) for j in channel_widths) * step_mv
+
+
+def agreement_figures(folder, trip_log, channel_widths, step_mv, held_v, vrefh, vrefl):
+    """Run the noiseless model on row 0 and compare its widths with the transistor row's."""
+    folder = Path(folder) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [f"t{k}_mv" for k in range(1, TRANSITIONS + 1)]
+    printed = measure.read_figures(trip_log, names)
+    trips_mv = {k: printed[f"t{k}_mv"] for k in range(1, TRANSITIONS + 1)}
+    parameter_file = folder / "agreement_params.txt"
+    write_parameters(parameter_file, agreement_parameters(trips_mv, step_mv, held_v, vrefh, vrefl),
+                     ["trips from the channel's trip bench, fine step and held level from its row"])
+    say("running the noiseless model on row 0 with the trip bench's trip points")
+    output = run_model(build_model(folder), parameter_file, 1, row=0, noiseless=True)
+    (codes,), _, _ = read_model_output(output, [0])
+    say("model row codes " + " ".join(str(code) for code in codes))
+    model_widths = estimate.row_widths(codes)
+    figures = {f"model_width{j}_counts": counts for j, counts in model_widths.items()}
+    try:
+        figures["model_agreement_mv"] = round(width_agreement(model_widths, channel_widths,
+                                                              step_mv), 4)
+    except ModelError as error:
+        say(f"no agreement figure: {error}")
+        figures["model_agreement_mv"] = FAILED_FIGURE
+    return figures
