@@ -86,6 +86,24 @@ Xcmp13 vhold vr13 cmpclk nb vdd 0 bh_cmp_front
 Xcmp14 vhold vr14 cmpclk nb vdd 0 bh_cmp_front
 Xcmp15 vhold vr15 cmpclk nb vdd 0 bh_cmp_front
 
+* Start every operating point with the preamplifier outputs inside the rails. Without this the
+* poly loads let an operating point land with an output near -1e9 V.
+.nodeset v(xcmp1.op)=0.5 v(xcmp1.om)=0.5
+.nodeset v(xcmp2.op)=0.5 v(xcmp2.om)=0.5
+.nodeset v(xcmp3.op)=0.5 v(xcmp3.om)=0.5
+.nodeset v(xcmp4.op)=0.5 v(xcmp4.om)=0.5
+.nodeset v(xcmp5.op)=0.5 v(xcmp5.om)=0.5
+.nodeset v(xcmp6.op)=0.5 v(xcmp6.om)=0.5
+.nodeset v(xcmp7.op)=0.5 v(xcmp7.om)=0.5
+.nodeset v(xcmp8.op)=0.5 v(xcmp8.om)=0.5
+.nodeset v(xcmp9.op)=0.5 v(xcmp9.om)=0.5
+.nodeset v(xcmp10.op)=0.5 v(xcmp10.om)=0.5
+.nodeset v(xcmp11.op)=0.5 v(xcmp11.om)=0.5
+.nodeset v(xcmp12.op)=0.5 v(xcmp12.om)=0.5
+.nodeset v(xcmp13.op)=0.5 v(xcmp13.om)=0.5
+.nodeset v(xcmp14.op)=0.5 v(xcmp14.om)=0.5
+.nodeset v(xcmp15.op)=0.5 v(xcmp15.om)=0.5
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -216,6 +234,12 @@ alter vsweep dc = 0.9
 * Estimate the noise of comparator 8 at its tap from .noise. Devices are silent in transient,
 * so the model's comparator noise is this estimate. The latch's own noise is left out.
 echo "model_params: .noise of comparator 8"
+op
+let output = v(xcmp8.op)
+echo "noise_op_op_v = $&output"
+let output = v(xcmp8.om)
+echo "noise_op_om_v = $&output"
+destroy all
 noise v(xcmp8.op, xcmp8.om) vsweep dec 20 1k 10g
 echo "noise_out_v = $&onoise_total"
 destroy all

@@ -20,6 +20,7 @@ LATCH_PAIRS = (("ln", "lp"), ("m4", "m3"), ("m5", "m6"))
 SR_LATCH_NODES = {"Q", "QB", "SETB", "RESETB", "SQ", "SQB"}
 SWEEP_FILE = "sweep.txt"
 FAILED_FIGURE = 99.0
+OUTPUT_BOUND = 2.0
 
 
 class ModelError(RuntimeError):
@@ -214,8 +215,13 @@ def parameters(log_text, sweep_text, vrefh, vrefl):
     offsets = latch_offsets(thresholds)
     inputs, outputs = read_sweep(sweep_text)
     trips, gains = trip_points(inputs, outputs, offsets)
-    figures = measure.read_figures(log_text, AC_FIGURES + HELD_FIGURES + ["noise_out_v"])
+    figures = measure.read_figures(log_text, AC_FIGURES + HELD_FIGURES
+                                   + ["noise_out_v", "noise_op_op_v", "noise_op_om_v"])
     shares, fine = array_shares(figures)
+    for name in ("noise_op_op_v", "noise_op_om_v"):
+        if not 0 <= figures[name] <= OUTPUT_BOUND:
+            raise ModelError(f"comparator 8's output sits at {figures[name]:.4g} V in the noise "
+                             "run, a false operating point")
 
     # refer the latch offset and the noise to the input
     noise = figures["noise_out_v"] / gains[8]

@@ -478,3 +478,30 @@ def test_signoff_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert cal_model.main(["--signoff"]) == 1
     assert "signoff did not set" in capsys.readouterr().err
+
+
+# ---- the whole parameter run ------------------------------------------------------------------
+
+def parameter_log(noise_om=0.59):
+    lines = [threshold_log(all_thresholds())]
+    lines += [f"{name} = {value}" for name, value in ac_figures().items()]
+    lines += ["held_074_v = 0.7418", "held_090_v = 0.9014", "held_106_v = 1.0606",
+              "noise_out_v = 0.0036", "noise_op_op_v = 0.60", f"noise_op_om_v = {noise_om}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_parameter_run_gives_every_parameter():
+    inputs = ramp()
+    values = model.parameters(parameter_log(), sweep_text(inputs, linear_outputs(inputs, NOMINAL)),
+                              1.06, 0.74)
+    assert set(model.PARAMETER_NAMES) <= set(values)
+    assert values["noise_rms"] == pytest.approx(0.0036 / 8.0)
+    assert values["pedestal_074"] == pytest.approx(0.0018)
+    assert values["trip8"] == pytest.approx(0.90, abs=1e-7)
+
+
+def test_a_false_operating_point_in_the_noise_run_fails():
+    inputs = ramp()
+    with pytest.raises(ModelError, match="false operating point"):
+        model.parameters(parameter_log(noise_om=-1.07e9),
+                         sweep_text(inputs, linear_outputs(inputs, NOMINAL)), 1.06, 0.74)
