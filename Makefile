@@ -6,10 +6,11 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 ROW ?= 0
+SEED ?= 3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
-	layout-draw crossings datasheet
+	layout-draw crossings datasheet cal-model
 
 test: unit logic-sim signoff
 
@@ -53,6 +54,9 @@ logic:
 	if grep -q -E '^(logic-bench|reset-test|flow): exit' build/logic/logic-bench.log \
 		build/logic/reset-test.log build/logic/flow.log; then status=1; fi; \
 	exit $$status
+
+cal-model:
+	$(PYTHON) -m bolsterhold.cal_model --corner '$(CORNER)' --seed '$(SEED)'
 
 cosim:
 	sh scripts/build_cosim.sh build/cosim
