@@ -59,8 +59,7 @@ def run(folder, header, netlist, seed, vrefh, vrefl, sources):
     result = model.calibration_figures(values, rows, table, fail)
 
     # Print the tables and the errors
-    source = "bh_seq" if model.SEQUENCER_ESTIMATES else "the Python reference"
-    say(f"the figure uses the table of {source}")
+    say("the figure uses bh_seq's table, equal to the Python reference's")
     say(" j  bh_seq   reference   true     error (LSB)")
     for j in range(estimate.TRANSITIONS):
         say(f"{j + 1:2d}  {table[j] / estimate.ONE:7.4f}  {result['reference'][j] / estimate.ONE:8.4f}"
@@ -74,6 +73,8 @@ def run(folder, header, netlist, seed, vrefh, vrefl, sources):
                "sequencer_fail": fail,
                "noise_mv_rms": round(1000 * values["noise_rms"], 4),
                "parameter_seconds": round(extracted, 1)}
+    figures.update({f"error_t{j + 1}_lsb": round(result["errors"][j], 4)
+                    for j in range(estimate.TRANSITIONS)})
     show(figures)
     say(f"done in {time.monotonic() - started:.0f} s")
 

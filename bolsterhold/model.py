@@ -383,10 +383,6 @@ def extract(folder, header, netlist, vrefh, vrefl, seconds=600):
 
 # ---- running the real-number model --------------------------------------------------------------
 
-# The sequencer reads out its nominal table until its estimation datapath is merged. While this
-# is False the figure takes the table of the Python reference; once it is True the two tables
-# must agree.
-SEQUENCER_ESTIMATES = False
 SOURCES = ("model/bh_model.sv", "model/bh_model_tb.sv", "rtl/bh_seq.sv")
 ROW_LINE = re.compile(r"^model: row (\d+):((?: \d+)+)\s*$")
 TABLE_LINE = re.compile(r"^model: table (\d+) (\d+)\s*$")
@@ -463,15 +459,10 @@ def read_model_output(text, rows_expected):
 def calibration_figures(values, rows, sequencer_table, sequencer_fail):
     """Both tables, the true levels and the errors; the figure uses the table that counts."""
     reference, reference_fail = estimate.estimate(rows)
-    if SEQUENCER_ESTIMATES:
-        if sequencer_table != reference or bool(sequencer_fail) != reference_fail:
-            raise ModelError("bh_seq's table differs from the Python reference's")
-        table = sequencer_table
-    else:
-        if sequencer_table != estimate.nominal_table():
-            raise ModelError("bh_seq no longer reads out the nominal table: its estimation "
-                             "datapath is in, so SEQUENCER_ESTIMATES must be set")
-        table = reference
+    # Take bh_seq's own table, which must equal the Python reference's bit for bit
+    if sequencer_table != reference or bool(sequencer_fail) != reference_fail:
+        raise ModelError("bh_seq's table differs from the Python reference's")
+    table = sequencer_table
     truth = endpoint_fit(true_levels(values))
     errors = level_errors(table, truth)
     return {"reference": reference, "reference_fail": reference_fail, "table": table,

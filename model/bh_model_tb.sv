@@ -67,10 +67,10 @@ module bh_model_tb;
 
         // Wait for the sequencer, a bounded number of cycles
         cycles = 0;
-        while (!done && cycles < 1100) begin
+        while (!done && cycles < 2200) begin
             @(posedge ck_cmp);
             cycles++;
-            if (cycles % 260 == 0)
+            if (cycles % 450 == 0)
                 $display("model: %0d cycles", cycles);
         end
         if (!done) begin

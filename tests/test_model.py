@@ -346,18 +346,7 @@ def test_a_model_output_without_its_table_or_a_row_fails():
         model.read_model_output(text.replace("model: row 9:", "model: row 99:"), range(16))
 
 
-def test_the_reference_table_stands_in_while_bh_seq_reads_out_the_nominal_one(monkeypatch):
-    monkeypatch.setattr(model, "SEQUENCER_ESTIMATES", False)
-    values = flat_values()
-    rows = ideal_rows()
-    result = model.calibration_figures(values, rows, estimate.nominal_table(), 0)
-    assert result["table"] == result["reference"]
-    with pytest.raises(ModelError, match="SEQUENCER_ESTIMATES"):
-        model.calibration_figures(values, rows, result["reference"][:-1] + [961], 0)
-
-
-def test_a_sequencer_table_that_differs_from_the_reference_fails(monkeypatch):
-    monkeypatch.setattr(model, "SEQUENCER_ESTIMATES", True)
+def test_a_sequencer_table_that_differs_from_the_reference_fails():
     values = flat_values()
     rows = ideal_rows()
     reference, _ = estimate.estimate(rows)
@@ -366,6 +355,8 @@ def test_a_sequencer_table_that_differs_from_the_reference_fails(monkeypatch):
     changed[6] += 1
     with pytest.raises(ModelError, match="differs"):
         model.calibration_figures(values, rows, changed, 0)
+    with pytest.raises(ModelError, match="differs"):
+        model.calibration_figures(values, rows, reference, 1)
 
 
 def compiled(tmp_path):
