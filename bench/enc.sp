@@ -103,7 +103,9 @@ Ce3 e3 0 5f
 set num_threads=1
 save v(vdd) v(b0) v(b1) v(b2) v(b3) i(venc)
 echo "enc: 31 slots of 100 ns"
-tran 0.1n 3.1u
+* Keep the 0.1 ns grid of the measures but let the step grow to 1 ns between edges: the step
+* control still resolves every edge, and a 0.1 ns limit on the step took ten times as long.
+tran 0.1n 3.1u 0 1n
 linearize v(vdd) v(b0) v(b1) v(b2) v(b3) venc#branch
 
 * expected code of every slot, and which slots carry a bubble
