@@ -31,9 +31,14 @@ Xch vin vrefh vrefl cktrk ckcmp trken low low low low low low low low low low
 + b0 b1 b2 b3 ckseq vdd 0 bh_channel
 .include $ROOT/ip/bh_channel.sp
 
+* KLU took the channel about a quarter faster than the default solver
+.option klu
+
 .control
 save i(vsupply) i(vrefh) i(vrefl) v(vsrc) v(refh_src) v(refl_src) v(b0) v(b1) v(b2) v(b3)
-tran 0.1n 2u
+* Keep the 0.1 ns grid of the code reads but let the step grow to 1 ns between edges: the step
+* control still resolves every current pulse, and a 0.1 ns limit took four times as long.
+tran 0.1n 2u 0 1n
 
 * average over 16 samples after the first three
 let pvdd = -v(vsrc) * i(vsupply)
