@@ -159,11 +159,15 @@ def channel_deck(includes, vvp, row):
               "",
               ".control",
               "set num_threads=1",
+              "* Keep trtol at its default of 7: ngspice lowers it to 1 for the XSPICE devices, which",
+              "* takes half again as many steps without bringing VHOLD closer to a run at reltol 1e-4.",
+              "set xtrtol=7",
               "set wr_singlescale",
               "set wr_vecnames",
               "save " + " ".join(f"v({node})" for node in SAVED)]
     lines += [f"stop when time = {chunk_ns * k}n" for k in range(1, PROGRESS_CHUNKS)]
-    lines += [f"tran 1n {stop_ns}n",
+    lines += ["* Let the step grow to 5 ns between edges. 10 ns moved two code reads.",
+              f"tran 1n {stop_ns}n 0 5n",
               "let chunk = 1",
               f"repeat {PROGRESS_CHUNKS - 1}",
               f'  echo "channel: simulated $&chunk of {PROGRESS_CHUNKS} parts"',
