@@ -70,8 +70,10 @@ Xcmp14 vhold vr14 cmpclk nb q14 qb14 vdd 0 bh_cmp
 Xcmp15 vhold vr15 cmpclk nb q15 qb15 vdd 0 bh_cmp
 
 * Resolve the sub-millivolt figures: the default reltol of 1e-3 leaves about 1 mV of error on a
-* 1 V node.
-.option reltol=1e-5
+* 1 V node. reltol 1e-4 with a voltage tolerance of 0.1 uV gave the shifts within 10 uV of reltol
+* 1e-5 in half the time. KLU took the channel about a quarter faster than the default solver.
+.option reltol=1e-4 vntol=1e-7
+.option klu
 
 .control
 save v(vhold)
