@@ -10,18 +10,18 @@ Rrefl refl_src vrefl 50
 * input through 1 kOhm: a 0.6 to 1.2 V step at the 40 ns track of sample 3, then levels for the
 * pedestal (0.6, 0.76, 0.9, 1.04, 1.2 V) and the stress (0, 1.2, 1.8 V), each for two samples
 .param vtop={min(1.8, vdd)}
-Vin in_src 0 pwl(0 0.6 300n 0.6 300.2n 1.2 1450n 1.2 1450.2n 0.6 1650n 0.6 1650.2n 0.76
-+ 1850n 0.76 1850.2n 0.9 2050n 0.9 2050.2n 1.04 2250n 1.04 2250.2n 1.2 2450n 1.2 2450.2n 0
-+ 2650n 0 2650.2n 1.2 2850n 1.2 2850.2n {vtop})
+Vin in_src 0 pwl(0 0.6 300n 0.6 300.2n 1.2 550n 1.2 550.2n 0.6 750n 0.6 750.2n 0.76
++ 950n 0.76 950.2n 0.9 1150n 0.9 1150.2n 1.04 1350n 1.04 1350.2n 1.2 1550n 1.2 1550.2n 0
++ 1750n 0 1750.2n 1.2 1950n 1.2 1950.2n {vtop})
 Rin in_src vin 1k
 Cin vin 0 20f
 * wire estimate: input pin to the switch, about 200 um of met2
 
-* track clock: 40 ns of every 100 ns, held high from 700 to 840 ns for the reference track, which
+* track clock: 40 ns of every 100 ns, held high from 400 to 540 ns for the reference track, which
 * ends on the same clock edge as a normal one. The 140 ns reference is over 25 time constants at
 * every corner and short enough that the boost node's junction leakage at 125 C stays out of it.
 Vcktrk cktrk_src 0 pulse(0 {vdd} 0 200p 200p 39.8n 100n)
-Vlong long_src 0 pwl(0 0 700n 0 700.2n {vdd} 830n {vdd} 830.2n 0)
+Vlong long_src 0 pwl(0 0 400n 0 400.2n {vdd} 530n {vdd} 530.2n 0)
 Rcktrk cktrk_src cktrk_a 50
 Rlong long_src cktrk_b 50
 Xckor cktrk_a cktrk_b 0 0 vdd vdd cktrk sky130_fd_sc_hd__or2_1
@@ -75,32 +75,36 @@ Xcmp14 vhold vr14 cmpclk nb q14 qb14 vdd 0 bh_cmp
 Xcmp15 vhold vr15 cmpclk nb q15 qb15 vdd 0 bh_cmp
 
 * Resolve the sub-millivolt figures: the default reltol of 1e-3 leaves about 1 mV of error on a
-* 1 V node, which a plate or a held value then shows as a false offset.
-.option reltol=1e-5
+* 1 V node, which a plate or a held value then shows as a false offset. reltol 1e-4 with a voltage
+* tolerance of 0.1 uV gave the pedestals within 50 uV of reltol 1e-5 in under half the time. KLU
+* took the channel about a quarter faster than the default solver.
+.option reltol=1e-4 vntol=1e-7
+.option klu
 
 .control
 save v(vin) v(vhold) v(vdd) v(trk) v(cktrk)
 + v(xsw.gate) v(xsw.boost) v(xsw.bottom) v(xsw.pgate) v(xsw.trkb) v(xsw.trkd) v(xsw.trkbd)
 + v(xsw.relief)
 + v(vr1) v(vr8) v(vr15) v(xladder.l1) v(xladder.l8) v(xladder.l15)
-tran 1n 3050n
+* Let the step grow to 2 ns between edges
+tran 1n 2150n 0 2n
 
 echo "track: run done, measuring"
 
 * settle: 40 ns track after the step against the long track, 8 ns after each opening
 meas tran held_short find v(vhold) at=348n
-meas tran held_long find v(vhold) at=848n
+meas tran held_long find v(vhold) at=548n
 let settle = 1000 * abs(held_short - held_long)
 echo "held_short_v = $&held_short"
 echo "held_long_v = $&held_long"
 echo "settle_error_mv = $&settle"
 
 * pedestal against the source level
-meas tran held060 find v(vhold) at=1648n
-meas tran held076 find v(vhold) at=1848n
-meas tran held090 find v(vhold) at=2048n
-meas tran held104 find v(vhold) at=2248n
-meas tran held120 find v(vhold) at=2448n
+meas tran held060 find v(vhold) at=748n
+meas tran held076 find v(vhold) at=948n
+meas tran held090 find v(vhold) at=1148n
+meas tran held104 find v(vhold) at=1348n
+meas tran held120 find v(vhold) at=1548n
 let ped060 = 1000 * (held060 - 0.6)
 let ped076 = 1000 * (held076 - 0.76)
 let ped090 = 1000 * (held090 - 0.9)
@@ -117,12 +121,12 @@ echo "pedestal_mv = $&pworst"
 echo "pedestal_spread_mv = $&pspread"
 
 * INN pedestal of taps 1, 8 and 15 against the VHOLD pedestal at the tap's own level
-meas tran inn1 find v(vr1) at=1848n
-meas tran tap1 find v(xladder.l1) at=1848n
-meas tran inn8 find v(vr8) at=2048n
-meas tran tap8 find v(xladder.l8) at=2048n
-meas tran inn15 find v(vr15) at=2248n
-meas tran tap15 find v(xladder.l15) at=2248n
+meas tran inn1 find v(vr1) at=948n
+meas tran tap1 find v(xladder.l1) at=948n
+meas tran inn8 find v(vr8) at=1148n
+meas tran tap8 find v(xladder.l8) at=1148n
+meas tran inn15 find v(vr15) at=1348n
+meas tran tap15 find v(xladder.l15) at=1348n
 let diff1 = abs(1000 * (inn1 - tap1) - ped076)
 let diff8 = abs(1000 * (inn8 - tap8) - ped090)
 let diff15 = abs(1000 * (inn15 - tap15) - ped104)
@@ -132,10 +136,10 @@ echo "inn pedestal differences of taps 1, 8, 15: $&diff1 $&diff8 $&diff15 mV"
 echo "inn_pedestal_diff_mv = $&innworst"
 
 * boost ratio at VIN 0, where every load terminal sits at VSS
-meas tran capboost find v(xsw.boost) at=2595n
-meas tran capbottom find v(xsw.bottom) at=2595n
+meas tran capboost find v(xsw.boost) at=1695n
+meas tran capbottom find v(xsw.bottom) at=1695n
 let capvolt = capboost - capbottom
-meas tran gatevolt find v(xsw.gate) at=2535n
+meas tran gatevolt find v(xsw.gate) at=1635n
 let ratio = gatevolt / (capvolt - gatevolt)
 echo "boost_ratio = $&ratio"
 
