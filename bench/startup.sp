@@ -34,7 +34,8 @@ Xch vin vrefh vrefl cktrk ckcmp trken low low low low low low low low low low
 
 .control
 save v(vdd) v(xch.vhold)
-tran 1n 2.5u
+* Let the step grow to 5 ns between edges
+tran 1n 2.3u 0 5n
 
 * find the samples after VDD passes 90 percent
 let vfinal = v(vdd)[length(v(vdd)) - 1]
@@ -48,7 +49,7 @@ end
 let start2 = (floor(t90 / 100n) + 2) * 100n
 let at2 = start2 + 48n
 let at12 = start2 + 10 * 100n + 48n
-if at12 gt 2.49u
+if at12 gt 2.29u
   echo "startup: sample 12 lies beyond the run"
   echo "settle_error_mv = 1000"
   quit 1
