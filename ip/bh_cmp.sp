@@ -2,6 +2,11 @@
 
 .subckt bh_cmp INP INN CLK NB Q QB VDD VSS
 
+* Start the operating point with OP and OM near their level. The voltage coefficient of the
+* res_xhigh_po model admits a false solution with OP near -1e9 V, which the flash_kick bench met
+* at tt on comparator 1; the comparator then sat dead and every time point took 15 iterations.
+.nodeset v(OP)=0.5 v(OM)=0.5
+
 * Buffer each input with its own NMOS follower, so that the charge the input takes depends on
 * its own level alone and not on the tap, the decision or the pair's steering. The followers sit
 * in an isolated p-well tied to their sources, so their bulk charge follows the input as well.

@@ -358,3 +358,14 @@ grows by about 15 % at the hot corners, which the open offset_sigma row does not
 res_high_po loads of the same value (985 um long) were tried in the same deck: their substrate
 capacitance cuts the preamplifier's bandwidth from 27 MHz to 8.4 MHz at tt, too slow for the
 10 ns between the hold and the decision, so the xhigh loads stay.
+
+## False operating point of the preamplifier loads
+
+The flash_kick bench took 872 s at tt against about 200 s at the other corners. ngspice's
+`rusage` showed 15 Newton iterations a time point during every track phase when VIN was below
+0.8 V, against 4 at 0.9 V. With the comparator nodes saved, comparator 1's OP sat at
+-1.07e9 V and its tail below VSS from the first operating point on: the voltage coefficient of
+the res_xhigh_po model admits a false solution there, and the comparator was dead for the whole
+run. bh_cmp now sets `.nodeset v(OP)=0.5 v(OM)=0.5`, which every bench inherits. The first 50 ns
+at VIN 0.72 V then take 3.9 iterations a point, OP stays at 0.22-0.51 V, and the whole tt run
+takes 146 s with the same figure (1.13 mV).
