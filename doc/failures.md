@@ -339,9 +339,12 @@ drain capacitance carries it to FP (+23 to +31 mV), and the 15 follower gates ca
 which peaks 8.7 mV up 0.2 ns after the edge and relaxes within about 5 ns. At ss_cold LT stays
 higher in reset and the step is smaller. The codes of every sample are right, and the move comes
 after each decision has started, but it is the same for the wobble row and the ramp only as far
-as it depends on the held level alone. Not yet mended: a neutralising capacitor from CLKB to OP
-and OM would cancel it at one corner only, and a keeper on LT draws current through the latch
-in every reset.
+as it depends on the held level alone. A 50 fF and a 200 fF MIM capacitor from the pair's TAIL to VDD were tried in the same scratch
+run (first two samples, ff_hot, the nodeset below in place): the kick of the second sample stayed
+at 8.50 and 8.53 mV against 8.51 mV, so the step reaches FP through the pair's drain capacitance
+and not through TAIL. Not yet mended: a neutralising capacitor from CLKB would cancel the kick at
+one corner only, because LT's step is 1.2-1.45 V at ff_hot and far smaller at ss_cold, and a keeper
+on LT draws current through the latch in every reset.
 
 ## Preamplifier loads without their temperature coefficient
 
