@@ -300,7 +300,7 @@ def pedestal_at(values, vin):
 
 
 def true_levels(values):
-    """Input transition levels: the VIN at which VIN plus its pedestal reaches each trip."""
+    """Input transition levels of the converter, lowest first, from the trips and the pedestal."""
     levels = []
     for k in range(1, TRANSITIONS + 1):
         trip = values[f"trip{k}"]
@@ -308,7 +308,10 @@ def true_levels(values):
         for _ in range(20):
             vin = trip - pedestal_at(values, vin)
         levels.append(vin)
-    return levels
+
+    # Sort the levels: the ones counter's code k changes where the k-th lowest trip is crossed,
+    # so a comparator that trips below its neighbour swaps two transitions
+    return sorted(levels)
 
 
 def endpoint_fit(levels):

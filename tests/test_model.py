@@ -269,6 +269,17 @@ def test_a_constant_pedestal_lowers_every_true_level_alike():
     assert levels[14] == pytest.approx(NOMINAL[15] - 0.002)
 
 
+def test_a_comparator_that_trips_below_its_neighbour_swaps_two_levels():
+    values = flat_values()
+    values["trip1"], values["trip2"] = NOMINAL[1] + 0.004, NOMINAL[1] - 0.003
+    levels = model.true_levels(values)
+    assert levels[0] == pytest.approx(NOMINAL[1] - 0.003)
+    assert levels[1] == pytest.approx(NOMINAL[1] + 0.004)
+    assert levels[2] == pytest.approx(NOMINAL[3])
+    values["trip1"], values["trip2"] = values["trip2"], values["trip1"]
+    assert model.true_levels(values) == pytest.approx(levels)
+
+
 def test_a_sloped_pedestal_is_solved_at_the_input():
     values = flat_values()
     # pedestal 0.01 * (vin - 0.9): the level satisfies vin + 0.01 (vin - 0.9) = trip
