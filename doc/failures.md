@@ -372,3 +372,18 @@ the res_xhigh_po model admits a false solution there, and the comparator was dea
 run. bh_cmp now sets `.nodeset v(OP)=0.5 v(OM)=0.5`, which every bench inherits. The first 50 ns
 at VIN 0.72 V then take 3.9 iterations a point, OP stays at 0.22-0.51 V, and the whole tt run
 takes 146 s with the same figure (1.13 mV).
+
+## Calibration error on bubbles and narrow bins
+
+The model bench at the four corners with 20 samples each (`signoff sim signoff/bolsterhold.toml
+model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six misses of 0.20 to
+0.70 LSB. Two causes, each read from the failing runs' tables:
+
+- Sample 11 missed at every corner (0.20-0.35 LSB): comparator 2 trips 3 mV below comparator 1,
+  and the true levels were taken in comparator order. The ones counter's code k changes where
+  the k-th lowest trip is crossed, so the true levels are now sorted; sample 11 then reads
+  0.053 LSB at tt and 0.041 LSB at ss_cold.
+- tt sample 7 and ff_hot sample 19 (0.57 and 0.70 LSB) raised FAIL and kept the nominal table:
+  two trips lie 0.34 mV and 0.03 mV apart, so every row that contains that bin saw no position
+  with its code, and the estimation took a sum of zero as a failed calibration. Such a bin is
+  measured, not missing: only a bin that no row contains is a failure.
