@@ -59,24 +59,23 @@ XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
 XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
 .ends trip_share
 
-* input sources, nominal trip plus the search offset in mV
+* input sources at the nominal trips, moved by the search
 .param lsb={(vrefh - vrefl) / 16}
-.param s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0 s9=0 s10=0 s11=0 s12=0 s13=0 s14=0 s15=0
-V1 src1 0 {vrefl + 1*lsb + s1*1e-3}
-V2 src2 0 {vrefl + 2*lsb + s2*1e-3}
-V3 src3 0 {vrefl + 3*lsb + s3*1e-3}
-V4 src4 0 {vrefl + 4*lsb + s4*1e-3}
-V5 src5 0 {vrefl + 5*lsb + s5*1e-3}
-V6 src6 0 {vrefl + 6*lsb + s6*1e-3}
-V7 src7 0 {vrefl + 7*lsb + s7*1e-3}
-V8 src8 0 {vrefl + 8*lsb + s8*1e-3}
-V9 src9 0 {vrefl + 9*lsb + s9*1e-3}
-V10 src10 0 {vrefl + 10*lsb + s10*1e-3}
-V11 src11 0 {vrefl + 11*lsb + s11*1e-3}
-V12 src12 0 {vrefl + 12*lsb + s12*1e-3}
-V13 src13 0 {vrefl + 13*lsb + s13*1e-3}
-V14 src14 0 {vrefl + 14*lsb + s14*1e-3}
-V15 src15 0 {vrefl + 15*lsb + s15*1e-3}
+V1 src1 0 {vrefl + 1*lsb}
+V2 src2 0 {vrefl + 2*lsb}
+V3 src3 0 {vrefl + 3*lsb}
+V4 src4 0 {vrefl + 4*lsb}
+V5 src5 0 {vrefl + 5*lsb}
+V6 src6 0 {vrefl + 6*lsb}
+V7 src7 0 {vrefl + 7*lsb}
+V8 src8 0 {vrefl + 8*lsb}
+V9 src9 0 {vrefl + 9*lsb}
+V10 src10 0 {vrefl + 10*lsb}
+V11 src11 0 {vrefl + 11*lsb}
+V12 src12 0 {vrefl + 12*lsb}
+V13 src13 0 {vrefl + 13*lsb}
+V14 src14 0 {vrefl + 14*lsb}
+V15 src15 0 {vrefl + 15*lsb}
 XI1 src1 inp1 ts tsb 0 trip_input
 XI2 src2 inp2 ts tsb 0 trip_input
 XI3 src3 inp3 ts tsb 0 trip_input
@@ -116,6 +115,28 @@ XCMP15 inp15 vr15 clk nb q15 qb15 vdd 0 bh_cmp
 * encoder as the load of the latches
 XENC q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 b0 b1 b2 b3 vdd 0 bh_enc
 
+* Start each operating point with the preamplifier outputs inside the rails. Without this
+* every operating point fell back to gmin stepping, which took 1.4 s of each search step.
+.nodeset v(xcmp1.op)=0.5 v(xcmp1.om)=0.5
+.nodeset v(xcmp2.op)=0.5 v(xcmp2.om)=0.5
+.nodeset v(xcmp3.op)=0.5 v(xcmp3.om)=0.5
+.nodeset v(xcmp4.op)=0.5 v(xcmp4.om)=0.5
+.nodeset v(xcmp5.op)=0.5 v(xcmp5.om)=0.5
+.nodeset v(xcmp6.op)=0.5 v(xcmp6.om)=0.5
+.nodeset v(xcmp7.op)=0.5 v(xcmp7.om)=0.5
+.nodeset v(xcmp8.op)=0.5 v(xcmp8.om)=0.5
+.nodeset v(xcmp9.op)=0.5 v(xcmp9.om)=0.5
+.nodeset v(xcmp10.op)=0.5 v(xcmp10.om)=0.5
+.nodeset v(xcmp11.op)=0.5 v(xcmp11.om)=0.5
+.nodeset v(xcmp12.op)=0.5 v(xcmp12.om)=0.5
+.nodeset v(xcmp13.op)=0.5 v(xcmp13.om)=0.5
+.nodeset v(xcmp14.op)=0.5 v(xcmp14.om)=0.5
+.nodeset v(xcmp15.op)=0.5 v(xcmp15.om)=0.5
+
+* KLU and a 5 ns step limit take about 40 percent off the search at tt and move no trip by
+* more than 2 uV against the 1 ns limit.
+.option klu
+
 .control
 set num_threads=1
 save v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inp8) v(inp9) v(inp10)
@@ -134,6 +155,7 @@ let held_high = vector(15) * 0
 let seen_low = vector(15) * 0
 let seen_high = vector(15) * 0
 let nominal = vector(15) * 0
+let base = vector(15) * 0
 let tap_settle = 0
 let step = 0
 let k = 0
@@ -142,16 +164,20 @@ repeat 8
   let const.step = const.step + 1
 
   * set every source to the middle of its bracket
+  * Alter the sources rather than their parameters: alterparam needs a reset, which reloads
+  * the circuit for 1.3 s a step.
   let const.k = 0
   while const.k < 15
     let index = const.k + 1
     let middle = (const.low[const.k] + const.high[const.k]) / 2
-    alterparam s$&index = $&middle
+    if const.step gt 1
+      let level = const.base[const.k] + middle * 1e-3
+      alter v$&index dc = $&level
+    end
     let const.k = const.k + 1
   end
   * A 1 ns TSTEP lets the step control resolve the decision edges; 0.1 ns took four times as long
-  reset
-  tran 1n 192n
+  tran 1n 192n 0 5n
   linearize
 
   * read the second sample: held INP before CLK rises and Q late in the decision
@@ -163,6 +189,9 @@ repeat 8
     let middle = (const.low[const.k] + const.high[const.k]) / 2
     let held = 1000 * v(inp$&index)[149]
     let const.nominal[const.k] = 1000 * v(src$&index)[149] - middle
+    if const.step eq 1
+      let const.base[const.k] = v(src$&index)[149]
+    end
     if v(q$&index)[190] gt 0.9
       let const.high[const.k] = middle
       let const.held_high[const.k] = held
