@@ -78,16 +78,18 @@ Xcmp15 vhold vr15 cmpclk nb q15 qb15 vdd 0 bh_cmp
 .control
 save v(vhold)
 
-* Compare each run with the run without ripple, sample by sample, on one 0.5 ns grid. The
-* switch opens by 41 ns into a sample, so each 50 ns window starts there.
+* Compare each run with the run without ripple on one 0.5 ns grid. The switch opens by 41 ns
+* into a sample, so each 50 ns window starts there. Without ripple every sample after the first
+* repeats the second to 0.1 uV and the first differs by 5 uV, so the reference is three samples
+* long and its third stands for every later one.
 alterparam ripple=0
 reset
-tran 0.5n 1091n
+tran 0.5n 291n 0 2n
 linearize v(vhold)
 let reference = v(vhold)
 set referenceplot = $curplot
 set suffix = .reference
-echo "hold: reference run of 10 samples done in plot $referenceplot"
+echo "hold: reference run of 3 samples done in plot $referenceplot"
 
 * The 1 MHz ripple moves 36 degrees against the sampling edge every sample, so samples 1 to 10
 * of one run see ten phases, 0 to 324 degrees from the edge at 140 ns. The settled figures leave
@@ -97,19 +99,24 @@ alterparam ripple=0.05
 alterparam frequency=1e6
 alterparam phase=309.6
 reset
-tran 0.5n 1091n
+tran 0.5n 1091n 0 2n
 linearize v(vhold)
-let difference = abs(v(vhold) - $referenceplot$suffix)
+let reference = $referenceplot$suffix
 set worst1 = 0
 set settled1 = 0
 set worst10 = 0
 set settled10 = 0
 let k = 1
 while k le 10
-  let window = (time ge (k * 100n + 41n)) * (time le (k * 100n + 91n))
-  let outside = window * ((time lt (k * 100n + 50n)) + (time gt (k * 100n + 55n)))
-  let shift = 1000 * vecmax(window * difference)
-  let settled = 1000 * vecmax(outside * difference)
+  * window of 41-91 ns on the 0.5 ns grid, and its parts before 50 ns and after 55 ns
+  let first = 200 * k + 82
+  let counterpart = (k + 2 - abs(k - 2)) / 2
+  let match = 200 * counterpart + 82
+  let difference = abs(v(vhold)[first,first + 100] - reference[match,match + 100])
+  let shift = 1000 * vecmax(difference)
+  let before = vecmax(difference[0,17])
+  let after = vecmax(difference[29,100])
+  let settled = 1000 * (before + after + abs(before - after)) / 2
   let phase = 36 * (k - 1)
   echo "hold: 1 MHz, sample $&k at $&phase degrees: $&shift mV, $&settled mV outside the decision edge"
   if shift gt $worst1
@@ -131,7 +138,7 @@ foreach target 0 90 180 270
   alterparam frequency=1e7
   alterparam phase=$start
   reset
-  tran 0.5n 191n
+  tran 0.5n 191n 0 2n
   linearize v(vhold)
   let last = length(v(vhold)) - 1
   let reference = $referenceplot$suffix
