@@ -113,9 +113,10 @@ set wr_vecnames
 * held open. A DC sweep would do, but under the HSPICE compatibility mode every point of it
 * starts again from gmin stepping and one point came to a false operating point. The preamplifier
 * lags the ramp alike on the way up and down, so the mean of the two crossings has no lag.
+* A 100 ns step moved no trip by more than 15 uV against a 50 ns one.
 echo "model_params: ramp of VHOLD, 0.72 to 1.08 V and back in 8 us"
 alter rtrk = 1e12
-tran 50n 8u
+tran 100n 8u
 let d1 = v(xcmp1.op) - v(xcmp1.om)
 let d2 = v(xcmp2.op) - v(xcmp2.om)
 let d3 = v(xcmp3.op) - v(xcmp3.om)
@@ -284,7 +285,7 @@ alter vf5 dc = 0
 echo "model_params: switch and hold transient"
 alter rlevel = 1e12
 alter vlevel dc = 0.74
-tran 1n 250n
+tran 1n 250n 0 5n
 meas tran held_074 find v(vhold) at=48n
 meas tran held_090 find v(vhold) at=148n
 meas tran held_106 find v(vhold) at=248n
