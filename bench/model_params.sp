@@ -285,6 +285,9 @@ alter vf5 dc = 0
 echo "model_params: switch and hold transient"
 alter rlevel = 1e12
 alter vlevel dc = 0.74
+* Tighten the tolerances for this run alone: at the default reltol of 1e-3 the held values
+* came up to 0.8 mV away from a run at reltol 1e-5.
+option reltol=1e-4 vntol=1e-7
 tran 1n 250n 0 5n
 meas tran held_074 find v(vhold) at=48n
 meas tran held_090 find v(vhold) at=148n
