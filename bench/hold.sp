@@ -79,9 +79,9 @@ Xcmp15 vhold vr15 cmpclk nb q15 qb15 vdd 0 bh_cmp
 save v(vhold)
 
 * Compare each run with the run without ripple on one 0.5 ns grid. The switch opens by 41 ns
-* into a sample, so each 50 ns window starts there. Without ripple every sample after the first
-* repeats the second to 0.1 uV and the first differs by 5 uV, so the reference is three samples
-* long and its third stands for every later one.
+* into a sample, so each 50 ns window starts there. Without ripple the third sample and every
+* later one agree to 0.1 uV and the second differs from them by 5 uV, so the reference is three
+* samples long and its third stands for every later one.
 alterparam ripple=0
 reset
 tran 0.5n 291n 0 2n
