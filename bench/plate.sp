@@ -83,7 +83,9 @@ Xenc q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 b0 b1 b2 b3 vdd 0 bh_enc
 save v(vhold) v(vrefh) v(xhold.pf0) v(xhold.pf1) v(xhold.pf2) v(xhold.pf3) v(xhold.pf4)
 + v(xhold.pf5) v(xhold.pc0) v(xhold.pc1) v(xhold.pc2) v(xhold.pc3)
 echo "plate: three rows of F = 0 and 63, then 16 decisions at coarse level 15"
-tran 1n 2340n
+* Let the step grow to 5 ns between edges. KLU took this deck four times as long as the
+* default solver, and Gear integration rejected more steps.
+tran 1n 2340n 0 5n
 echo "plate: run done, measuring"
 
 * held values 49 ns into each cycle, before its decision
