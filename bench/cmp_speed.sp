@@ -73,7 +73,8 @@ foreach prime -10 10
     set middle = "$&middle"
     alterparam vthr = $middle
     reset
-    tran 0.1n 192n
+    * Let the step grow to 2 ns: the search reads levels, and the timed run below keeps 20 ps
+    tran 0.1n 192n 0 2n
     linearize v(q) v(inp) v(vr1)
     let held = 1000 * (v(inp)[1495] - v(vr1)[1495])
     set held = "$&held"
