@@ -186,8 +186,8 @@ XCMP15 inp15 vr15 clk nb q15 qb15 vdd 0 bh_cmp
 * encoder as the load of the latches
 XENC q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 b0 b1 b2 b3 vdd 0 bh_enc
 
-* Start the operating point with the preamplifier outputs inside the rails. Without this every
-* operating point of a search in separate runs fell back to gmin stepping, 1.4 s each.
+* Start each operating point with the preamplifier outputs inside the rails. Without this
+* every operating point fell back to gmin stepping, which took 1.4 s of each search step.
 .nodeset v(xcmp1.op)=0.5 v(xcmp1.om)=0.5
 .nodeset v(xcmp2.op)=0.5 v(xcmp2.om)=0.5
 .nodeset v(xcmp3.op)=0.5 v(xcmp3.om)=0.5
