@@ -61,92 +61,21 @@ XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1.27 l=1.27
 
 * input sources at the nominal trips, moved by the search
 .param lsb={(vrefh - vrefl) / 16}
-
-* Search every trip in one run. After each decision of samples 1 to 7 the source moves by
-* half its last move, down after a high decision and up after a low one. Each move is a
-* 1 ns current pulse of its size in amperes into a 1 nF store, timed in the reset phase. The
-* store reaches the source through a linear VCVS: a behavioural voltage source there took ten
-* times as many Newton iterations.
-Vstep step 0 pwl(0 0 196.5n 0 196.6n 12m 197.5n 12m 197.6n 0 296.5n 0 296.6n 6m 297.5n 6m
-+ 297.6n 0 396.5n 0 396.6n 3m 397.5n 3m 397.6n 0 496.5n 0 496.6n 1.5m 497.5n 1.5m 497.6n 0
-+ 596.5n 0 596.6n 0.75m 597.5n 0.75m 597.6n 0 696.5n 0 696.6n 0.375m 697.5n 0.375m 697.6n 0
-+ 796.5n 0 796.6n 0.1875m 797.5n 0.1875m 797.6n 0)
-Bmove1 0 move1 i = v(step) * (1 - 2 * v(q1) / {vdd})
-Cmove1 move1 0 1n
-Rmove1 move1 0 1t
-Bmove2 0 move2 i = v(step) * (1 - 2 * v(q2) / {vdd})
-Cmove2 move2 0 1n
-Rmove2 move2 0 1t
-Bmove3 0 move3 i = v(step) * (1 - 2 * v(q3) / {vdd})
-Cmove3 move3 0 1n
-Rmove3 move3 0 1t
-Bmove4 0 move4 i = v(step) * (1 - 2 * v(q4) / {vdd})
-Cmove4 move4 0 1n
-Rmove4 move4 0 1t
-Bmove5 0 move5 i = v(step) * (1 - 2 * v(q5) / {vdd})
-Cmove5 move5 0 1n
-Rmove5 move5 0 1t
-Bmove6 0 move6 i = v(step) * (1 - 2 * v(q6) / {vdd})
-Cmove6 move6 0 1n
-Rmove6 move6 0 1t
-Bmove7 0 move7 i = v(step) * (1 - 2 * v(q7) / {vdd})
-Cmove7 move7 0 1n
-Rmove7 move7 0 1t
-Bmove8 0 move8 i = v(step) * (1 - 2 * v(q8) / {vdd})
-Cmove8 move8 0 1n
-Rmove8 move8 0 1t
-Bmove9 0 move9 i = v(step) * (1 - 2 * v(q9) / {vdd})
-Cmove9 move9 0 1n
-Rmove9 move9 0 1t
-Bmove10 0 move10 i = v(step) * (1 - 2 * v(q10) / {vdd})
-Cmove10 move10 0 1n
-Rmove10 move10 0 1t
-Bmove11 0 move11 i = v(step) * (1 - 2 * v(q11) / {vdd})
-Cmove11 move11 0 1n
-Rmove11 move11 0 1t
-Bmove12 0 move12 i = v(step) * (1 - 2 * v(q12) / {vdd})
-Cmove12 move12 0 1n
-Rmove12 move12 0 1t
-Bmove13 0 move13 i = v(step) * (1 - 2 * v(q13) / {vdd})
-Cmove13 move13 0 1n
-Rmove13 move13 0 1t
-Bmove14 0 move14 i = v(step) * (1 - 2 * v(q14) / {vdd})
-Cmove14 move14 0 1n
-Rmove14 move14 0 1t
-Bmove15 0 move15 i = v(step) * (1 - 2 * v(q15) / {vdd})
-Cmove15 move15 0 1n
-Rmove15 move15 0 1t
-
-V1 src1 mid1 {vrefl + 1*lsb}
-E1 mid1 0 move1 0 1
-V2 src2 mid2 {vrefl + 2*lsb}
-E2 mid2 0 move2 0 1
-V3 src3 mid3 {vrefl + 3*lsb}
-E3 mid3 0 move3 0 1
-V4 src4 mid4 {vrefl + 4*lsb}
-E4 mid4 0 move4 0 1
-V5 src5 mid5 {vrefl + 5*lsb}
-E5 mid5 0 move5 0 1
-V6 src6 mid6 {vrefl + 6*lsb}
-E6 mid6 0 move6 0 1
-V7 src7 mid7 {vrefl + 7*lsb}
-E7 mid7 0 move7 0 1
-V8 src8 mid8 {vrefl + 8*lsb}
-E8 mid8 0 move8 0 1
-V9 src9 mid9 {vrefl + 9*lsb}
-E9 mid9 0 move9 0 1
-V10 src10 mid10 {vrefl + 10*lsb}
-E10 mid10 0 move10 0 1
-V11 src11 mid11 {vrefl + 11*lsb}
-E11 mid11 0 move11 0 1
-V12 src12 mid12 {vrefl + 12*lsb}
-E12 mid12 0 move12 0 1
-V13 src13 mid13 {vrefl + 13*lsb}
-E13 mid13 0 move13 0 1
-V14 src14 mid14 {vrefl + 14*lsb}
-E14 mid14 0 move14 0 1
-V15 src15 mid15 {vrefl + 15*lsb}
-E15 mid15 0 move15 0 1
+V1 src1 0 {vrefl + 1*lsb}
+V2 src2 0 {vrefl + 2*lsb}
+V3 src3 0 {vrefl + 3*lsb}
+V4 src4 0 {vrefl + 4*lsb}
+V5 src5 0 {vrefl + 5*lsb}
+V6 src6 0 {vrefl + 6*lsb}
+V7 src7 0 {vrefl + 7*lsb}
+V8 src8 0 {vrefl + 8*lsb}
+V9 src9 0 {vrefl + 9*lsb}
+V10 src10 0 {vrefl + 10*lsb}
+V11 src11 0 {vrefl + 11*lsb}
+V12 src12 0 {vrefl + 12*lsb}
+V13 src13 0 {vrefl + 13*lsb}
+V14 src14 0 {vrefl + 14*lsb}
+V15 src15 0 {vrefl + 15*lsb}
 XI1 src1 inp1 ts tsb 0 trip_input
 XI2 src2 inp2 ts tsb 0 trip_input
 XI3 src3 inp3 ts tsb 0 trip_input
@@ -215,65 +144,77 @@ save v(inp1) v(inp2) v(inp3) v(inp4) v(inp5) v(inp6) v(inp7) v(inp8) v(inp9) v(i
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(src1) v(src2) v(src3) v(src4)
 + v(src5) v(src6) v(src7) v(src8) v(src9) v(src10) v(src11) v(src12) v(src13) v(src14) v(src15)
 + v(vr1) v(vr8) v(vr15) v(xladder.l1) v(xladder.l8) v(xladder.l15)
-echo "trip: binary search of all 15 inputs in one run, 8 decisions over +-24 mV"
-* A 1 ns TSTEP lets the step control resolve the decision edges; 0.1 ns took four times as long
-tran 1n 892n 0 5n
-linearize
-echo "trip: run done, measuring"
+echo "trip: binary search of all 15 inputs together, 8 steps over +-24 mV"
 
-* read samples 1 to 8: held INP before CLK rises and Q late in the decision
-* Sample 0 starts from the operating point at the level of sample 1, so every judged sample
-* follows a decision's kick as it must in the flash.
+* search state, kept in the constant plot across runs
+setplot const
+let low = vector(15) * 0 - 24
+let high = vector(15) * 0 + 24
 let held_low = vector(15) * 0
 let held_high = vector(15) * 0
-let level_low = vector(15) * 0
-let level_high = vector(15) * 0
 let seen_low = vector(15) * 0
 let seen_high = vector(15) * 0
 let nominal = vector(15) * 0
+let base = vector(15) * 0
+let tap_settle = 0
+let step = 0
 let k = 0
-while k < 15
-  let index = k + 1
-  let nominal[k] = 1000 * v(src$&index)[149]
-  let m = 1
-  while m le 8
-    let held = 1000 * v(inp$&index)[m * 100 + 49]
-    let level = 1000 * v(src$&index)[m * 100 + 49]
-    if v(q$&index)[m * 100 + 90] gt 0.9
-      let held_high[k] = held
-      let level_high[k] = level
-      let seen_high[k] = 1
+
+repeat 8
+  let const.step = const.step + 1
+
+  * set every source to the middle of its bracket
+  * Alter the sources rather than their parameters: alterparam needs a reset, which reloads
+  * the circuit for 1.3 s a step.
+  let const.k = 0
+  while const.k < 15
+    let index = const.k + 1
+    let middle = (const.low[const.k] + const.high[const.k]) / 2
+    if const.step gt 1
+      let level = const.base[const.k] + middle * 1e-3
+      alter v$&index dc = $&level
+    end
+    let const.k = const.k + 1
+  end
+  * A 1 ns TSTEP lets the step control resolve the decision edges; 0.1 ns took four times as long
+  tran 1n 192n 0 5n
+  linearize
+
+  * read the second sample: held INP before CLK rises and Q late in the decision
+  * The first sample starts from the operating point, so the second is the one whose taps have
+  * recovered from a decision's kick as they must in the flash.
+  let const.k = 0
+  while const.k < 15
+    let index = const.k + 1
+    let middle = (const.low[const.k] + const.high[const.k]) / 2
+    let held = 1000 * v(inp$&index)[149]
+    let const.nominal[const.k] = 1000 * v(src$&index)[149] - middle
+    if const.step eq 1
+      let const.base[const.k] = v(src$&index)[149]
+    end
+    if v(q$&index)[190] gt 0.9
+      let const.high[const.k] = middle
+      let const.held_high[const.k] = held
+      let const.seen_high[const.k] = 1
     else
-      let held_low[k] = held
-      let level_low[k] = level
-      let seen_low[k] = 1
+      let const.low[const.k] = middle
+      let const.held_low[const.k] = held
+      let const.seen_low[const.k] = 1
     end
-    let m = m + 1
+    let const.k = const.k + 1
   end
-  let k = k + 1
-end
 
-* check that the sources of the last high and low decisions lie one last move apart
-let k = 0
-while k < 15
-  let index = k + 1
-  let width = abs(level_high[k] - level_low[k])
-  if seen_low[k] * seen_high[k] gt 0
-    if abs(width - 0.1875) gt 0.02
-      echo "trip: comparator $&index ended on sources $&width mV apart, the search went wrong"
-      quit 1
-    end
-  end
-  let k = k + 1
+  * tap error 1 ns before the end of the second track, taps 1, 8 and 15
+  let error1 = abs(v(vr1)[139] - v(xladder.l1)[139])
+  let error8 = abs(v(vr8)[139] - v(xladder.l8)[139])
+  let error15 = abs(v(vr15)[139] - v(xladder.l15)[139])
+  let const.tap_settle = 1000 * max(max(error1, error8), error15)
+  echo "trip: step $&const.step done"
+  destroy all
 end
-
-* tap error 1 ns before the end of the second track, taps 1, 8 and 15
-let error1 = abs(v(vr1)[139] - v(xladder.l1)[139])
-let error8 = abs(v(vr8)[139] - v(xladder.l8)[139])
-let error15 = abs(v(vr15)[139] - v(xladder.l15)[139])
-let tap_settle = 1000 * max(max(error1, error8), error15)
 
 * trip points midway between the last high and the last low decision
+setplot const
 let trip = (held_low + held_high) / 2
 let unbracketed = 15 - 15 * mean(seen_low * seen_high)
 echo "trip_unbracketed = $&unbracketed"
