@@ -46,7 +46,8 @@ def estimate(rows):
 
     The widths are averaged as S_j / K_j over the rows that contain them, kept with six
     fraction bits (rounded down), summed from T_1 = 0 and scaled so that T_1 to T_15 span
-    14 LSB, rounding half up.
+    14 LSB, rounding half up. A bin that rows contain but in which none saw its code is
+    narrower than a fine step and keeps its width of zero.
     """
     rows = list(rows)
     if len(rows) != LEVELS:
@@ -60,8 +61,8 @@ def estimate(rows):
             sums[j] += width
             counts[j] += 1
 
-    # keep the nominal table on a bin that no row covers
-    if any(counts[j] == 0 or sums[j] <= 0 for j in range(1, TRANSITIONS)):
+    # keep the nominal table on a bin that no row covers, or when every bin reads no width
+    if any(counts[j] == 0 for j in range(1, TRANSITIONS)) or not any(sums[1:]):
         return nominal_table(), True
 
     # accumulate the averaged widths

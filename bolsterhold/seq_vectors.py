@@ -83,7 +83,9 @@ def row_sets():
     stuck = even_trips(20.0, 16.0)
     stuck[6] = stuck[5]
     sets.append(("missing_code", front_end_rows(stuck, 21.0),
-                 "T_6 equals T_7, so bin 6 is covered with no width and FAIL"))
+                 "T_6 equals T_7, so bin 6 is covered and keeps a width of zero"))
+    sets.append(("no_width", [[0] * (STEPS // 2) + [15] * (STEPS // 2) for _ in range(ROWS)],
+                 "every row jumps from code 0 to 15, so no bin has a width and FAIL"))
     return sets
 
 

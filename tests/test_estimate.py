@@ -80,10 +80,18 @@ def test_an_uncovered_bin_fails_with_the_nominal_table():
     assert table == nominal_table()
 
 
-def test_a_bin_of_no_width_fails():
+def test_a_bin_of_no_width_keeps_its_measured_width():
     transitions = [20.0 + 16 * j for j in range(15)]
     transitions[6] = transitions[5]
     table, fail = estimate(rows_for(transitions, 21))
+    assert not fail
+    assert table[6] == table[5]
+    assert table[4] < table[5] < table[7]
+
+
+def test_a_table_of_no_width_at_all_fails():
+    rows = [[0] * 32 + [15] * 32 for _ in range(16)]
+    table, fail = estimate(rows)
     assert fail
     assert table == nominal_table()
 

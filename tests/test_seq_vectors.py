@@ -37,12 +37,13 @@ def test_a_case_holds_rows_table_and_errors():
 
 def test_the_sets_cover_both_outcomes():
     outcomes = {name: estimate.estimate(rows)[1] for name, rows, _ in seq_vectors.row_sets()}
-    assert outcomes["falling"] and outcomes["uncovered"] and outcomes["missing_code"]
+    assert outcomes["falling"] and outcomes["uncovered"] and outcomes["no_width"]
     assert not outcomes["noisy"] and not outcomes["mixed_direction"]
+    assert not outcomes["missing_code"]
     assert estimate.estimate(seq_vectors.row_sets()[0][1])[0] == estimate.nominal_table()
 
 
-def test_missing_code_fails_on_a_zero_width_not_on_a_missing_row():
+def test_missing_code_is_covered_in_every_bin():
     rows = dict((name, rows) for name, rows, _ in seq_vectors.row_sets())["missing_code"]
     counts = [0] * 15
     for codes in rows:
