@@ -28,64 +28,72 @@ module bh_seq (
     localparam int STEPS = 64;
     localparam logic [10:0] ERR_BOTTOM = -11'sd480;
     localparam logic [10:0] ERR_TOP    = 11'sd480;
-    localparam logic [11:0] MID_SCALE  = 12'd512;
+    localparam logic [10:0] MID_SCALE  = 11'd512;
 
     // one LSB is 64 in the table, and the scaled table spans 14 LSB
-    localparam logic [10:0] ONE        = 11'd64;
-    localparam logic [15:0] SCALE      = 16'd1792;
+    localparam logic [9:0] ONE = 10'd64;
 
-    // the divider is wide enough for (1792 T_j + span) / (2 span) with span up to 14 x 62 x 64
-    localparam int DIVIDEND_BITS = 27;
-    localparam int DIVISOR_BITS  = 17;
+    // a load, 12 quotient bits and a store
+    localparam logic [3:0] QUOTIENT_BITS = 4'd12;
+    localparam logic [3:0] DIVIDE_START  = 4'd13;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         PHASE_ROWS,
-        PHASE_CHECK,
+        PHASE_DRAIN,
+        PHASE_NOMINAL,
         PHASE_AVERAGE,
         PHASE_SCALE
     } phase_t;
 
-    // T'_1 and T'_15 are 1 and 15 LSB in the nominal and in every scaled table, so only
-    // T'_2 to T'_14 are registers.
-    logic [9:0]  level  [1:15];
-    logic [9:0]  scaled [2:14];
+    // Bin rings
+    // Entry 1 is the head. bin_value holds S_j while the rows run, the averaged width
+    // S_j x 64 / K_j after it, and T'_j (j = 2 to 14) once scaled. T'_1 and T'_15 are 1 and
+    // 15 LSB in every table. S_j is at most 16 rows x 62 positions, so the rows add on its low
+    // 10 bits. Every pass turns each ring exactly once, so entry j holds bin j between passes.
+    logic [11:0] bin_value [1:14];
+    logic [4:0]  bin_count [1:14];
+    logic [5:0]  hits      [1:14];
+    logic [9:0]  level     [1:15];
+
+    // Control registers
     logic        start_seen;
     logic        calibrating;
     logic [3:0]  row;
     logic [6:0]  step;
     phase_t      phase;
-
-    // Estimation registers
-    // bin_sum holds S_j while the rows run and the averaged width S_j x 64 / K_j after it.
-    logic [3:0]  first_code;
-    logic [6:0]  hits      [1:14];
-    logic [11:0] bin_sum   [1:14];
-    logic [4:0]  bin_count [1:14];
     logic [3:0]  bin;
+    logic [3:0]  divide_steps;
+    logic        missing;
+
+    // Datapath registers
+    // The span is at most 14 x 62 x 64, and every partial sum of the widths stays below it.
+    logic [3:0]  first_code;
+    logic [3:0]  last_code;
     logic [15:0] span;
     logic [15:0] level_sum;
+    logic [15:0] remainder;
+    logic [11:0] quotient;
 
-    // Divider registers
-    // dividend shifts the dividend out at the top and the quotient in at the bottom.
-    logic [DIVIDEND_BITS-1:0] dividend;
-    logic [DIVISOR_BITS-1:0]  divisor;
-    logic [DIVISOR_BITS-1:0]  remainder;
-    logic [4:0]               divide_steps;
-    logic [DIVISOR_BITS:0]    partial;
-    logic                     bin_missing;
-    logic [11:0]              next_sum;
-    logic [4:0]               next_count;
-    logic [11:0]              this_width;
-    logic [6:0]               code_hits;
-    logic [15:0]              next_span;
-    logic [15:0]              next_level_sum;
+    logic        estimating;
+    logic        store;
+    logic        rotate;
+    logic        contains;
+    logic [3:0]  hits_address;
+    logic [5:0]  selected_hits;
+    logic [9:0]  drained_value;
+    logic [4:0]  drained_count;
+    logic        drained_missing;
+    logic [11:0] value_in;
+    logic [15:0] divisor;
+    logic [16:0] partial;
+    logic [27:0] dividend;
 
     // Join the end levels and the scaled ones
     always_comb begin
-        level[1]  = 10'd64;
+        level[1]  = ONE;
         level[15] = 10'd960;
         for (int j = 2; j < 15; j++)
-            level[j] = scaled[j];
+            level[j] = bin_value[j][9:0];
     end
 
     // Read the table
@@ -99,7 +107,7 @@ module bh_seq (
 
     // Corrected error of one code
     function automatic logic [10:0] corrected(input logic [3:0] k);
-        logic [11:0] sum;
+        logic [10:0] sum;
         logic [9:0]  low;
         logic [9:0]  high;
         if (k == 4'd0)
@@ -114,8 +122,8 @@ module bh_seq (
                 high = level[j + 1];
             end
         end
-        sum = 12'(low) + 12'(high);
-        return 11'((sum >> 1) - MID_SCALE);
+        sum = 11'(low) + 11'(high);
+        return (sum >> 1) - MID_SCALE;
     endfunction
 
     // Register code and its error
@@ -129,45 +137,55 @@ module bh_seq (
         end
     end
 
-    // Select the bin that the estimation works on
+    // Read the hits of the code, or of the bin at the head while draining
     always_comb begin
-        bin_missing    = 1'b0;
-        next_sum       = '0;
-        next_count     = '0;
-        this_width     = '0;
-        code_hits      = '0;
-        for (int j = 1; j < 15; j++) begin
-            if (code == 4'(j))
-                code_hits = hits[j];
-            if (bin_count[j] == 5'd0 || bin_sum[j] == 12'd0)
-                bin_missing = 1'b1;
-            if (bin == 4'(j))
-                this_width = bin_sum[j];
-            if (bin + 4'd1 == 4'(j)) begin
-                next_sum   = bin_sum[j];
-                next_count = bin_count[j];
-            end
-        end
-        next_span      = span + 16'(dividend);
-        next_level_sum = level_sum + 16'(this_width);
+        hits_address  = (phase == PHASE_DRAIN) ? bin : code;
+        selected_hits = '0;
+        for (int j = 1; j < 15; j++)
+            if (hits_address == 4'(j))
+                selected_hits = hits[j];
     end
 
+    // Add the row's width to the bin at the head
+    // A row contains transitions j and j + 1, and so bin j, when its first code is below j and
+    // its last code above j. The first row's drain starts each sum from zero.
+    assign contains        = first_code < bin && last_code > bin;
+    assign drained_value   = (row == 4'd0 ? 10'd0 : bin_value[1][9:0])
+                             + (contains ? 10'(selected_hits) : 10'd0);
+    assign drained_count   = (row == 4'd0 ? 5'd0 : bin_count[1]) + 5'(contains);
+    assign drained_missing = drained_count == 5'd0 || drained_value == 10'd0;
+
+    assign estimating = busy && (phase == PHASE_AVERAGE || phase == PHASE_SCALE);
+    assign store      = estimating && divide_steps == 4'd0;
+    assign rotate     = (busy && (phase == PHASE_DRAIN || phase == PHASE_NOMINAL)) || store;
+
+    // Select what enters the tail of the value ring
+    always_comb begin
+        case (phase)
+            PHASE_DRAIN:   value_in = 12'(drained_value);
+            PHASE_NOMINAL: value_in = {2'd0, bin, 6'd0};
+            PHASE_AVERAGE: value_in = quotient;
+            default:       value_in = (bin == 4'd1) ? bin_value[1] : 12'(ONE + quotient[9:0]);
+        endcase
+    end
+
+    // Load the dividend
+    // The average divides 64 S_j by K_j. The scaled level divides 1792 T_j + span by twice
+    // the span, which gives the same quotient as 896 T_j + span / 2 (rounded down) divided
+    // by the span, and keeps the divisor at 16 bits.
+    assign dividend = (phase == PHASE_AVERAGE)
+                      ? {12'd0, bin_value[1][9:0], 6'd0}
+                      : {level_sum, 10'd0} - {3'd0, level_sum, 7'd0} + 28'(span[15:1]);
+    assign divisor  = (phase == PHASE_AVERAGE) ? 16'(bin_count[1]) : span;
+
     // Try one quotient bit
-    assign partial = {remainder, dividend[DIVIDEND_BITS-1]};
+    assign partial = {remainder, quotient[11]};
 
     // Run rows and estimate the table
     // A row is one track sample with the plates at VSS, then 64 holds with c = row and
-    // f = 0..63. Start acts on its rising edge, so a start held high runs once.
-    //
-    // CODE reaches bh_seq one clock after the plates move: the edge that drives f = w launches
-    // the hold whose decision is registered at the next edge. The code of position w is thus
-    // read at the edge where step is w + 1, so steps 1 to 64 carry the row's positions 0 to 63,
-    // and the code read at step 0 belongs to the track sample and is ignored.
-    //
-    // A bin's width n_j+1 - n_j is the number of positions whose code is exactly j, so each
-    // row keeps a count of hits for codes 1 to 14. A row contains transitions j and j + 1,
-    // and so bin j, when its first code is below j and its last code above j. The last code
-    // is then never j, so the hits counted before the last step are complete.
+    // f = 0..63. Start acts on its rising edge, so a start held high runs once. In a
+    // calibration each row ends with 14 more track samples, one a bin, while its hits drain
+    // into the rings.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen   <= 1'b0;
@@ -181,23 +199,20 @@ module bh_seq (
             trk_en       <= 1'b1;
             c            <= '0;
             f            <= '0;
-            first_code   <= '0;
             bin          <= '0;
-            span         <= '0;
-            level_sum    <= '0;
-            dividend     <= '0;
-            divisor      <= '0;
-            remainder    <= '0;
             divide_steps <= '0;
-            for (int j = 1; j < 15; j++) begin
-                hits[j]      <= '0;
-                bin_sum[j]   <= '0;
-                bin_count[j] <= '0;
-            end
-            for (int j = 2; j < 15; j++)
-                scaled[j] <= 10'(ONE * 11'(j));
+            missing      <= 1'b0;
+            for (int j = 1; j < 15; j++)
+                bin_value[j] <= 12'(ONE * 10'(j));
         end else begin
             start_seen <= start;
+
+            // Turn the value ring
+            if (rotate) begin
+                for (int j = 1; j < 14; j++)
+                    bin_value[j] <= bin_value[j + 1];
+                bin_value[14] <= value_in;
+            end
 
             if (!busy) begin
                 trk_en <= 1'b1;
@@ -211,47 +226,18 @@ module bh_seq (
                     phase       <= PHASE_ROWS;
                     busy        <= 1'b1;
                     done        <= 1'b0;
-                    if (mode == MODE_CALIBRATE) begin
+                    if (mode == MODE_CALIBRATE)
                         fail <= 1'b0;
-                        for (int j = 1; j < 15; j++) begin
-                            bin_sum[j]   <= '0;
-                            bin_count[j] <= '0;
-                        end
-                    end
                 end
             end else if (phase == PHASE_ROWS) begin
-                // Count the codes of the row
-                if (calibrating && step != 7'd0) begin
-                    if (step == 7'd1)
-                        first_code <= code;
-                    for (int j = 1; j < 15; j++) begin
-                        if (code == 4'(j))
-                            hits[j] <= (step == 7'd1) ? 7'd1 : code_hits + 7'd1;
-                        else if (step == 7'd1)
-                            hits[j] <= '0;
-                    end
-                end
-
                 if (step == 7'(STEPS)) begin
                     trk_en <= 1'b1;
                     c      <= '0;
                     f      <= '0;
                     step   <= '0;
-
-                    // Add the widths of the bins the row contains
                     if (calibrating) begin
-                        for (int j = 1; j < 15; j++) begin
-                            if (first_code < 4'(j) && code > 4'(j)) begin
-                                bin_sum[j]   <= bin_sum[j] + 12'(hits[j]);
-                                bin_count[j] <= bin_count[j] + 5'd1;
-                            end
-                        end
-                    end
-
-                    if (calibrating && row != 4'd15) begin
-                        row <= row + 4'd1;
-                    end else if (calibrating) begin
-                        phase <= PHASE_CHECK;
+                        phase <= PHASE_DRAIN;
+                        bin   <= 4'd1;
                     end else begin
                         busy <= 1'b0;
                         done <= 1'b1;
@@ -262,73 +248,111 @@ module bh_seq (
                     f      <= step[5:0];
                     step   <= step + 7'd1;
                 end
-            end else if (phase == PHASE_CHECK) begin
+            end else if (phase == PHASE_DRAIN) begin
+                // Note a bin that no row covers, then start the next row or the estimation
+                missing <= (bin != 4'd1 && missing) || drained_missing;
+                if (bin != 4'd14) begin
+                    bin <= bin + 4'd1;
+                end else if (row != 4'd15) begin
+                    row   <= row + 4'd1;
+                    phase <= PHASE_ROWS;
+                end else if (missing || drained_missing) begin
+                    bin   <= 4'd1;
+                    phase <= PHASE_NOMINAL;
+                end else begin
+                    bin          <= 4'd1;
+                    phase        <= PHASE_AVERAGE;
+                    divide_steps <= DIVIDE_START;
+                end
+            end else if (phase == PHASE_NOMINAL) begin
                 // Keep the nominal table on a bin that no row covers
-                if (bin_missing) begin
-                    for (int j = 2; j < 15; j++)
-                        scaled[j] <= 10'(ONE * 11'(j));
+                bin <= bin + 4'd1;
+                if (bin == 4'd14) begin
                     fail  <= 1'b1;
                     phase <= PHASE_ROWS;
                     busy  <= 1'b0;
                     done  <= 1'b1;
-                end else begin
-                    bin          <= 4'd1;
-                    span         <= '0;
-                    phase        <= PHASE_AVERAGE;
-                    dividend     <= DIVIDEND_BITS'(bin_sum[1]) << 6;
-                    divisor      <= DIVISOR_BITS'(bin_count[1]);
-                    remainder    <= '0;
-                    divide_steps <= 5'(DIVIDEND_BITS);
                 end
-            end else if (divide_steps != 5'd0) begin
-                // Divide one bit a clock
-                if (partial >= {1'b0, divisor}) begin
-                    remainder <= DIVISOR_BITS'(partial - {1'b0, divisor});
-                    dividend  <= {dividend[DIVIDEND_BITS-2:0], 1'b1};
-                end else begin
-                    remainder <= DIVISOR_BITS'(partial);
-                    dividend  <= {dividend[DIVIDEND_BITS-2:0], 1'b0};
-                end
-                divide_steps <= divide_steps - 5'd1;
+            end else if (divide_steps != 4'd0) begin
+                divide_steps <= divide_steps - 4'd1;
             end else if (phase == PHASE_AVERAGE) begin
                 // Keep the averaged width, then divide the next bin
-                for (int j = 1; j < 15; j++)
-                    if (bin == 4'(j))
-                        bin_sum[j] <= 12'(dividend);
-                span         <= next_span;
-                remainder    <= '0;
-                divide_steps <= 5'(DIVIDEND_BITS);
                 if (bin == 4'd14) begin
-                    bin       <= 4'd2;
-                    level_sum <= 16'(bin_sum[1]);
-                    phase     <= PHASE_SCALE;
-                    dividend  <= DIVIDEND_BITS'(bin_sum[1]) * DIVIDEND_BITS'(SCALE)
-                                 + DIVIDEND_BITS'(next_span);
-                    divisor   <= DIVISOR_BITS'({next_span, 1'b0});
+                    bin   <= 4'd1;
+                    phase <= PHASE_SCALE;
                 end else begin
-                    bin      <= bin + 4'd1;
-                    dividend <= DIVIDEND_BITS'(next_sum) << 6;
-                    divisor  <= DIVISOR_BITS'(next_count);
+                    bin          <= bin + 4'd1;
+                    divide_steps <= DIVIDE_START;
                 end
             end else begin
                 // Scale T_j onto 1..15 LSB, rounding half up, then start the next level
-                for (int j = 2; j < 15; j++)
-                    if (bin == 4'(j))
-                        scaled[j] <= 10'(ONE + 11'(dividend));
-                level_sum <= next_level_sum;
+                // Bin 1 only passes the head on, since T'_1 is fixed.
                 if (bin == 4'd14) begin
                     phase <= PHASE_ROWS;
                     busy  <= 1'b0;
                     done  <= 1'b1;
                 end else begin
                     bin          <= bin + 4'd1;
-                    remainder    <= '0;
-                    divide_steps <= 5'(DIVIDEND_BITS);
-                    dividend     <= DIVIDEND_BITS'(next_level_sum) * DIVIDEND_BITS'(SCALE)
-                                    + DIVIDEND_BITS'(span);
+                    divide_steps <= DIVIDE_START;
                 end
             end
         end
+    end
+
+    // Count the codes of the row
+    // CODE reaches bh_seq one clock after the plates move: the edge that drives f = w launches
+    // the hold whose decision is registered at the next edge. The code of position w is thus
+    // read at the edge where step is w + 1, so steps 1 to 64 carry the row's positions 0 to 63,
+    // and the code read at step 0 belongs to the track sample and is ignored.
+    //
+    // A bin's width n_j+1 - n_j is the number of positions whose code is exactly j, so each
+    // row keeps a count of hits for codes 1 to 14. A bin that the row contains never has the
+    // last code, so its count never wraps at 64.
+    //
+    // These registers go without reset because each is written before it is read.
+    always_ff @(posedge clk) begin
+        if (busy && phase == PHASE_ROWS && calibrating && step != 7'd0) begin
+            if (step == 7'd1)
+                first_code <= code;
+            if (step == 7'(STEPS))
+                last_code <= code;
+            for (int j = 1; j < 15; j++) begin
+                if (code == 4'(j))
+                    hits[j] <= (step == 7'd1) ? 6'd1 : selected_hits + 6'd1;
+                else if (step == 7'd1)
+                    hits[j] <= '0;
+            end
+        end
+
+        // Turn the count ring
+        if (rotate) begin
+            for (int j = 1; j < 14; j++)
+                bin_count[j] <= bin_count[j + 1];
+            bin_count[14] <= (phase == PHASE_DRAIN) ? drained_count : bin_count[1];
+        end
+
+        // Divide one bit a clock
+        if (estimating && divide_steps == DIVIDE_START) begin
+            {remainder, quotient} <= dividend;
+        end else if (estimating && divide_steps != 4'd0) begin
+            if (partial >= {1'b0, divisor}) begin
+                remainder <= 16'(partial - {1'b0, divisor});
+                quotient  <= {quotient[10:0], 1'b1};
+            end else begin
+                remainder <= partial[15:0];
+                quotient  <= {quotient[10:0], 1'b0};
+            end
+        end
+
+        // Sum the widths for the span and for T_j
+        if (busy && phase == PHASE_DRAIN)
+            span <= '0;
+        if (store && phase == PHASE_AVERAGE)
+            span <= span + 16'(quotient);
+        if (busy && phase == PHASE_AVERAGE)
+            level_sum <= '0;
+        if (store && phase == PHASE_SCALE)
+            level_sum <= level_sum + 16'(bin_value[1]);
     end
 
 endmodule

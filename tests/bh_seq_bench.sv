@@ -10,15 +10,17 @@ module bh_seq_bench;
     localparam int FAIL_WORD   = ROW_WORDS + 15;
     localparam int ERR_BASE    = ROW_WORDS + 16;
     localparam int OVR_BASE    = ROW_WORDS + 32;
-    localparam int ROW_CYCLES  = 16 * 65;
+    localparam int ROW_PERIOD  = 65 + 14;
+    localparam int ROW_CYCLES  = 16 * ROW_PERIOD;
     localparam int MAX_CYCLES  = 4000;
     localparam int SHOWN       = 12;
     localparam int CONVERT_RANDOM = 200;
     localparam int SEED        = 7;
 
-    // busy cycles after the rows: the check, then 14 averages and 13 levels of 27 divide
-    // steps and one store each
-    localparam int ESTIMATE_CYCLES = 1 + 27 * 28;
+    // busy cycles after the rows: 14 averages and 13 levels of a load, 12 divide steps and a
+    // store each, and the store that passes bin 1 on, or 14 cycles to write the nominal table
+    localparam int ESTIMATE_CYCLES = 27 * 14 + 1;
+    localparam int NOMINAL_CYCLES  = 14;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -96,9 +98,9 @@ module bh_seq_bench;
         logic [3:0] want_c;
         logic [5:0] want_f;
         want_busy  = cycle < busy_cycles;
-        want_track = cycle >= ROW_CYCLES || cycle % 65 == 0;
-        want_c     = want_track ? 4'd0 : 4'(cycle / 65);
-        want_f     = want_track ? 6'd0 : 6'(cycle % 65 - 1);
+        want_track = cycle >= ROW_CYCLES || cycle % ROW_PERIOD == 0 || cycle % ROW_PERIOD > 64;
+        want_c     = want_track ? 4'd0 : 4'(cycle / ROW_PERIOD);
+        want_f     = want_track ? 6'd0 : 6'(cycle % ROW_PERIOD - 1);
         check(busy === want_busy && done === !want_busy,
               $sformatf("%s cycle %0d: busy %b done %b", name, cycle, busy, done));
         check(trk_en === want_track && c === want_c && f === want_f,
@@ -145,7 +147,7 @@ module bh_seq_bench;
         if (!loaded)
             return;
         $display("calibrate on %s", name);
-        busy_cycles = ROW_CYCLES + (expected[FAIL_WORD][0] ? 1 : ESTIMATE_CYCLES);
+        busy_cycles = ROW_CYCLES + (expected[FAIL_WORD][0] ? NOMINAL_CYCLES : ESTIMATE_CYCLES);
 
         // Start the calibration
         mode = 2'd2;

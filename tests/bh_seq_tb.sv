@@ -162,8 +162,8 @@ module bh_seq_tb;
         next_sample();
 
         // Calibrate all rows
-        // A code that never changes covers no bin, so the calibration fails after its check
-        // cycle and keeps the nominal table.
+        // A code that never changes covers no bin, so the calibration fails after its rows and
+        // writes the nominal table in 14 cycles.
         $display("calibrate, 16 rows of code 0");
         code = 4'd0;
         mode = 2'd2;
@@ -182,7 +182,7 @@ module bh_seq_tb;
             end
             next_sample();
         end
-        check(calibrate_cycles == 16 * 65 + 1,
+        check(calibrate_cycles == 16 * (65 + 14) + 14,
               $sformatf("calibrate took %0d cycles", calibrate_cycles));
         check(order_ok && next_row == 4'd0, "calibrate rows in order 0 to 15");
         check(done && trk_en && c == 4'd0 && f == 6'd0, "calibrate end");
