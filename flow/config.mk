@@ -13,8 +13,22 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # Read the RTL with slang, because Yosys's own reader refuses return in a function
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Keep to a small set of cells, because pin access, which the global and the detailed route
+# each run, takes time for every distinct cell and placement offset
+export DONT_USE_CELLS += \
+    sky130_fd_sc_hd__a*_[248] sky130_fd_sc_hd__o*_[248] sky130_fd_sc_hd__n*_[248] \
+    sky130_fd_sc_hd__x*_[248] sky130_fd_sc_hd__m*_[248] sky130_fd_sc_hd__ha_[24] \
+    sky130_fd_sc_hd__fa_[24] sky130_fd_sc_hd__*2111* sky130_fd_sc_hd__*311* \
+    sky130_fd_sc_hd__*41* sky130_fd_sc_hd__*32* sky130_fd_sc_hd__*2bb2* \
+    sky130_fd_sc_hd__*221* sky130_fd_sc_hd__*222* sky130_fd_sc_hd__*4b* \
+    sky130_fd_sc_hd__mux4* sky130_fd_sc_hd__maj3* sky130_fd_sc_hd__xor3* \
+    sky130_fd_sc_hd__xnor3* sky130_fd_sc_hd__a21bo* sky130_fd_sc_hd__o21ba*
+
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Repair at the slow and the fast corner
 export CORNERS = slow fast
