@@ -19,10 +19,11 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Keep to a small set of cells, because pin access, which the global and the detailed route
 # each run, takes time for every distinct cell and placement offset
+# Spell out each drive strength, because OpenROAD matches only * and ? in a cell name.
 export DONT_USE_CELLS += \
-    sky130_fd_sc_hd__a*_[248] sky130_fd_sc_hd__o*_[248] sky130_fd_sc_hd__n*_[248] \
-    sky130_fd_sc_hd__x*_[248] sky130_fd_sc_hd__m*_[248] sky130_fd_sc_hd__ha_[24] \
-    sky130_fd_sc_hd__fa_[24] sky130_fd_sc_hd__*2111* sky130_fd_sc_hd__*311* \
+    $(foreach family,a o n x m,$(foreach drive,2 4 8,sky130_fd_sc_hd__$(family)*_$(drive))) \
+    sky130_fd_sc_hd__ha_2 sky130_fd_sc_hd__ha_4 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__fa_4 \
+    sky130_fd_sc_hd__*2111* sky130_fd_sc_hd__*311* \
     sky130_fd_sc_hd__*41* sky130_fd_sc_hd__*32* sky130_fd_sc_hd__*2bb2* \
     sky130_fd_sc_hd__*221* sky130_fd_sc_hd__*222* sky130_fd_sc_hd__*4b* \
     sky130_fd_sc_hd__mux4* sky130_fd_sc_hd__maj3* sky130_fd_sc_hd__xor3* \
