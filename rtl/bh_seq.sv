@@ -83,17 +83,17 @@ module bh_seq (
     logic [9:0]  drained_value;
     logic [4:0]  drained_count;
     logic        drained_missing;
+    logic [9:0]  scaled_level;
     logic [11:0] value_in;
     logic [15:0] divisor;
     logic [16:0] partial;
     logic [27:0] dividend;
 
     // Join the end levels and the scaled ones
-    always_comb begin
-        level[1]  = ONE;
-        level[15] = 10'd960;
-        for (int j = 2; j < 15; j++)
-            level[j] = bin_value[j][9:0];
+    assign level[1]  = ONE;
+    assign level[15] = 10'd960;
+    for (genvar j = 2; j < 15; j++) begin : join_levels
+        assign level[j] = bin_value[j][9:0];
     end
 
     // Read the table
@@ -160,12 +160,14 @@ module bh_seq (
     assign rotate     = (busy && (phase == PHASE_DRAIN || phase == PHASE_NOMINAL)) || store;
 
     // Select what enters the tail of the value ring
+    assign scaled_level = ONE + quotient[9:0];
+
     always_comb begin
         case (phase)
             PHASE_DRAIN:   value_in = 12'(drained_value);
             PHASE_NOMINAL: value_in = {2'd0, bin, 6'd0};
             PHASE_AVERAGE: value_in = quotient;
-            default:       value_in = (bin == 4'd1) ? bin_value[1] : 12'(ONE + quotient[9:0]);
+            default:       value_in = (bin == 4'd1) ? bin_value[1] : 12'(scaled_level);
         endcase
     end
 
