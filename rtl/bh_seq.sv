@@ -64,6 +64,7 @@ module bh_seq (
     logic [3:0]  bin;
     logic [3:0]  divide_steps;
     logic        missing;
+    logic        width_seen;
 
     // Datapath registers
     // The span is at most 14 x 62 x 64, and every partial sum of the widths stays below it.
@@ -83,6 +84,7 @@ module bh_seq (
     logic [9:0]  drained_value;
     logic [4:0]  drained_count;
     logic        drained_missing;
+    logic        no_width;
     logic [9:0]  scaled_level;
     logic [11:0] value_in;
     logic [15:0] divisor;
@@ -153,7 +155,11 @@ module bh_seq (
     assign drained_value   = (row == 4'd0 ? 10'd0 : bin_value[1][9:0])
                              + (contains ? 10'(selected_hits) : 10'd0);
     assign drained_count   = (row == 4'd0 ? 5'd0 : bin_count[1]) + 5'(contains);
-    assign drained_missing = drained_count == 5'd0 || drained_value == 10'd0;
+    assign drained_missing = drained_count == 5'd0;
+
+    // A covered bin that no row saw a code of keeps a width of zero; a table of no width at all
+    // cannot be scaled
+    assign no_width = !width_seen && drained_value == 10'd0;
 
     assign estimating = busy && (phase == PHASE_AVERAGE || phase == PHASE_SCALE);
     assign store      = estimating && divide_steps == 4'd0;
@@ -204,6 +210,7 @@ module bh_seq (
             bin          <= '0;
             divide_steps <= '0;
             missing      <= 1'b0;
+            width_seen   <= 1'b0;
             for (int j = 1; j < 15; j++)
                 bin_value[j] <= 12'(ONE * 10'(j));
         end else begin
@@ -252,13 +259,15 @@ module bh_seq (
                 end
             end else if (phase == PHASE_DRAIN) begin
                 // Note a bin that no row covers, then start the next row or the estimation
-                missing <= (bin != 4'd1 && missing) || drained_missing;
+                // The flags restart at bin 1 of every pass, so the last pass judges the sums.
+                missing    <= (bin != 4'd1 && missing) || drained_missing;
+                width_seen <= (bin != 4'd1 && width_seen) || drained_value != 10'd0;
                 if (bin != 4'd14) begin
                     bin <= bin + 4'd1;
                 end else if (row != 4'd15) begin
                     row   <= row + 4'd1;
                     phase <= PHASE_ROWS;
-                end else if (missing || drained_missing) begin
+                end else if (missing || drained_missing || no_width) begin
                     bin   <= 4'd1;
                     phase <= PHASE_NOMINAL;
                 end else begin
@@ -267,7 +276,7 @@ module bh_seq (
                     divide_steps <= DIVIDE_START;
                 end
             end else if (phase == PHASE_NOMINAL) begin
-                // Keep the nominal table on a bin that no row covers
+                // Keep the nominal table on a bin that no row covers, or on a table of no width
                 bin <= bin + 4'd1;
                 if (bin == 4'd14) begin
                     fail  <= 1'b1;
