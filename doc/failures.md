@@ -387,3 +387,60 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
   two trips lie 0.34 mV and 0.03 mV apart, so every row that contains that bin saw no position
   with its code, and the estimation took a sum of zero as a failed calibration. Such a bin is
   measured, not missing: only a bin that no row contains is a failure.
+
+## Sequencer through the stock flow
+
+- Yosys's own reader refused `return` in a function (a trial synthesis), so the flow reads the
+  RTL with slang (SYNTH_HDL_FRONTEND).
+- The platform's lib folder holds only the typical Liberty, and the first run stopped at
+  synthesis looking for the slow one. The slow and fast views come from the kit's
+  sky130_fd_sc_hd/lib.
+- This OpenROAD has no `sta::worst_slack_corner`, and report_checks takes `-scenes`; the
+  readback uses `sta::worst_slack -corner C -max/-min`.
+- Icarus refused a procedural assignment to an array word that is also continuously assigned
+  (the fixed T'_1 and T'_15), and warned on constant selects in always blocks; the table is
+  joined with continuous assigns.
+- The first reset test's rising code never contained bin 1, so its calibration failed quietly;
+  the cycle count (1041 against 1853) showed it, and its stimulus now starts row 0 at code 0.
+- The first datapath (per-bin registers addressed at random, 14 adders, a 27-bit divider) gave
+  4,765 cells, and the flow took 27 minutes and 48.7 CPU-minutes on two threads: pin access
+  about 5 CPU-minutes and each detailed-route iteration about 8. Bin rings, one adder for the row
+  sums, one 12-bit divider and fewer cell types give 2,215 cells and 13.3 CPU-minutes (8:05 on
+  two threads), still above the plan's 5. A denser floorplan (50 %, density 0.65) was slower.
+- OpenROAD matches only `*` and `?` in DONT_USE_CELLS, so bracket patterns that Yosys honoured
+  let the resizer place the excluded drive strengths; each is spelled out.
+
+## Model parameter bench
+
+- The first parameter bench took 60 s a run against 15 s: about 13 ms of set-up for each MOS
+  with the kit's mismatch, a 0.5 mV DC sweep of 16 s and 16 .ac runs each repeating its
+  operating point. The encoder and the comparators' SR latches are left out of its decks, bits
+  and clocks arrive through 50 Ohm, and fewer points are taken: 17-22 s a run, 36-38 s under
+  load at ss_cold, still above the plan's 15 s.
+- Under signoff's start-up file (ngbehavior=hsa) every DC sweep point restarted gmin stepping,
+  and one point at VHOLD 0.815 V put every preamplifier output near 1e9 V. A rising and falling
+  transient ramp replaced the DC sweep (each trip is the mean of the two crossings, which
+  cancels the preamplifier's lag), and the sweep reader refuses values outside the supplies.
+- The .noise operating point of one sample put comparator 8's OM at -1.07e9 V, so the noise
+  read 522 mV rms; OP and OM now start from a nodeset and the bench checks that they lie inside
+  the rails.
+- The switch-and-hold run at the default reltol put the pedestals up to 0.8 mV off a reltol 1e-5
+  run; it runs at reltol 1e-4, within 50 uV of that reference.
+- The first planted model fault (one fine group moved from bit 5 to bit 4) left the span at 63
+  units and moved cal_error only to 0.244 LSB, because the count-based estimate absorbs a moved
+  group. The fault leaves a group on VSS instead, which model_fine_span catches at 3.52 LSB.
+
+## Bench run times
+
+- ngspice lowers trtol to 1 in a deck with XSPICE devices, so the channel took small steps;
+  `set xtrtol=7` with a 5 ns step limit keeps its held values within 56 uV of a reltol 1e-4
+  reference, against 62 uV before. A 10 ns limit changed two code reads in 16 cycles, and
+  `.option bypass=1` moved the held values by 122 uV; neither is used.
+- A TSTEP of 0.1 ns in the encoder and power benches also capped the internal step; a separate
+  step limit keeps the measures' grid and cuts those runs five to seven times.
+- KLU slowed the plate deck (over 4.5 minutes for 300 ns against 57 s), and Gear rejected more
+  points; the plate bench keeps the default solver.
+- A trip search with all eight decisions in one run, each source moved by a charge store after
+  every decision, took 49 s at tt, but the held input remembered the previous decision by about
+  50 uV and moved two trips by 0.2 mV; the search keeps one run a step, with the sources
+  altered in place.
