@@ -206,6 +206,22 @@ def drawn_areas(build):
     return areas
 
 
+DIE_LINE = re.compile(r"^DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \) ;")
+UNITS_LINE = re.compile(r"^UNITS DISTANCE MICRONS (\d+) ;")
+
+
+def die_size(def_text):
+    """Width and height in um of the die in a DEF."""
+    units = [int(m.group(1)) for m in map(UNITS_LINE.match, def_text.splitlines()) if m]
+    dies = [m.groups() for m in map(DIE_LINE.match, def_text.splitlines()) if m]
+    if len(units) != 1 or len(dies) != 1:
+        raise DatasheetError("the flow's DEF holds no single UNITS and DIEAREA line")
+    x0, y0, x1, y1 = (int(value) / units[0] for value in dies[0])
+    if not (x1 > x0 and y1 > y0):
+        raise DatasheetError("the flow's DEF holds an empty die")
+    return x1 - x0, y1 - y0
+
+
 def commit_name(root):
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                             capture_output=True, text=True)
@@ -314,8 +330,13 @@ def write_markdown(path, run, report, channel_table, power, areas, pictures):
         f"![wobble row]({pictures['row']})",
         "",
     ]
-    if "errors" in pictures:
-        lines += [f"![corrected error]({pictures['errors']})", ""]
+    lines += [
+        "The corrected error of each transition level after calibration, on the model with each",
+        "corner's parameters from its transistor bench, 20 mismatch samples a corner:",
+        "",
+        f"![corrected error]({pictures['errors']})",
+        "",
+    ]
     lines += [
         "## Power",
         "",
@@ -329,7 +350,9 @@ def write_markdown(path, run, report, channel_table, power, areas, pictures):
         "",
         "## Area",
         "",
-        "Area is reported and not binding. Only the drawn core has an area yet.",
+        "Area is reported and not binding. bh_hold and bh_bootsw are the drawn core's cells, and",
+        "bh_seq is the die of the stock OpenROAD flow on sky130hd. The ladder, the comparators,",
+        "the bias and the encoder are not drawn yet.",
         "",
         row(["cell", "width (um)", "height (um)", "area (um2)"]),
         row(["---"] * 4),
@@ -380,11 +403,12 @@ def main(argv=None):
         plot_transfer(levels, ramp, out / pictures["transfer"], "transistors")
         plot_row(wobble, out / pictures["row"], "transistors")
         plot_power(power, out / pictures["power"], "schematic comparators, extracted core")
-        if (spec / "model").is_dir():
-            pictures["errors"] = "datasheet_errors.png"
-            plot_errors(model_errors(spec), out / pictures["errors"], "model, 20 samples a corner")
+        pictures["errors"] = "datasheet_errors.png"
+        plot_errors(model_errors(spec), out / pictures["errors"], "model, 20 samples a corner")
 
         areas = drawn_areas(build)
+        areas["bh_seq"] = die_size(read_log(build / "flow" / "results" / "sky130hd" / "bh_seq" /
+                                            "base" / "6_final.def"))
         write_markdown(out / "datasheet.md", run, report, channel_table, power, areas, pictures)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)

@@ -76,3 +76,33 @@ def test_rows_show_the_worst_figure_and_an_open_row():
     assert lines[3] == "| cal_error | 0.25 LSB | not measured | fail (open) | model |"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.figure_rows(report, [("track_settle", "0.5 mV", "extracted")])
+
+
+def test_the_die_is_read_in_microns():
+    text = "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 250080 125040 ) ;\n"
+    assert datasheet.die_size(text) == pytest.approx((250.08, 125.04))
+
+
+@pytest.mark.parametrize("text", [
+    "UNITS DISTANCE MICRONS 1000 ;\n",
+    "DIEAREA ( 0 0 ) ( 250080 250080 ) ;\n",
+    "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 10 10 ) ( 10 500 ) ;\n",
+])
+def test_a_def_without_units_or_die_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.die_size(text)
+
+
+def test_model_errors_are_read_per_corner_and_sample(tmp_path):
+    for corner in datasheet.CORNERS:
+        for sample in (1, 2):
+            folder = tmp_path / "model" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            lines = [f"error_t{j}_lsb = {0.01 * j * sample}" for j in range(1, 16)]
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+    errors = datasheet.model_errors(tmp_path)
+    assert len(errors["ss_hot"]) == 2
+    assert errors["tt"][1][4] == pytest.approx(0.10)
+    (tmp_path / "model" / "ff_hot_sample_2" / "command.log").write_text("error_t1_lsb = 0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_errors(tmp_path)
