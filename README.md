@@ -44,9 +44,23 @@ on their sources.
 
 bh_seq (rtl/bh_seq.sv) registers CODE on the falling edge of CK_CMP and moves trk_en, C and F
 there, so they are stable before CK_TRK rises. It has three modes: CONVERT (track every sample,
-plates at VSS, ERR and OVR for each code), ROW (one track at a coarse level, then 64 holds with
-F = 0..63) and CALIBRATE (16 such rows). The estimation of the table from the rows is modelled
-bit-exact in bolsterhold/estimate.py. In bh_seq the error value still uses the nominal table.
+plates at VSS, ERR and OVR for each code from the table), ROW (one track at a coarse level, then
+64 holds with F = 0..63) and CALIBRATE (16 such rows, then the estimation). For each row it counts
+the positions of each code, adds the width of every bin whose both transitions the row contains
+into that bin's sum and row count, then divides, accumulates and scales the table so that T1 to
+T15 span 14 LSB. FAIL is raised, and the nominal table kept, when a bin lies in no row. The table
+is read through TBL_ADDR and TBL_DATA. bolsterhold/estimate.py is the bit-exact Python reference
+of this estimation.
+
+The real-number model (model/bh_model.sv) holds VIN plus the switch pedestal, shares charge on
+the hold node for every plate move with the fine step of the held level, compares against 15
+trip points with seeded noise, counts the ones and runs rtl/bh_seq.sv itself. Its parameters come
+from one short transistor bench (bench/model_params.sp) at the same corner and mismatch sample:
+the trips from a ramp of the preamplifiers and the ladder, the latch's share of the offset as an
+estimate from its devices' operating point, the array ratios and the fine step at 0.76, 0.90 and
+1.04 V from an .ac of the hold node, the pedestal from a short switch-and-hold run, and the
+comparator noise as an estimate from .noise. The drift of a row is left out of the model, because
+the transistor row row_drift bounds it.
 
 ## Timing of one sample (100 ns)
 
@@ -118,6 +132,10 @@ layout/plot.py.
 | `make layout` | draws bh_hold and bh_bootsw (layout/core.py, klayout.db), then runs `signoff run` on signoff/bh_hold.toml and signoff/bh_bootsw.toml: KLayout and Magic DRC, Magic and netgen LVS, C-only extraction, each block's own row and the planted layout fault |
 | `make layout-draw` | only draws the two GDS files into build/layout, which every sign-off run of the channel needs |
 | `make crossings` | each block's shortest bench (bootsw_ron, hold_array, trip, bias, cmp_speed, enc) once at the crossings outside the locked corners, from crossings/crossings.toml, into build/crossings |
+| `make cal-model SEED=3 CORNER=tt` | the full calibration (16 rows of 64 steps) on the model with that mismatch sample (0 for none) at tt, ss_cold, ss_hot or ff_hot: the parameter bench, then the table, the true levels after the same endpoint fit and each level's error in LSB |
+| `make logic` | the self-checking logic bench, the Icarus reset test and the stock OpenROAD flow on sky130hd (flow/), with their figures |
+| `make logic-sim` | the sequencer testbench alone |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make test` run in build/; it refuses a run older than the sources |
 | `signoff sim signoff/bolsterhold.toml BENCH --corner tt` | one bench at one corner while you design |
 
 `make channel` takes the process corner (tt, ss, ff, sf, fs), the supply in volts and the
@@ -127,10 +145,11 @@ with a warning. ROW=N moves the wobble row to coarse level N, and the run folder
 (build/channel/CORNER_VDDV_TEMPC_rowN) names the row. `make channel` simulates the schematic
 leaves, while the sign-off runs simulate bh_hold and bh_bootsw from their extracted layouts.
 
-The tools this project needs are ngspice 45 with d_cosim, Icarus Verilog, Python 3 with pytest,
-a Python with the klayout module ($PYTHON_EXE, or python3 with the klayout package, which
-.ci/run installs when it is missing), KLayout, Magic and Netgen, the SKY130 PDK under PDK_ROOT
-and the sign-off command `signoff`. `signoff` judges every figure
+The tools this project needs are ngspice 45 with d_cosim, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts ($FLOW_HOME) and Yosys, Python 3 with pytest and matplotlib, a Python with
+the klayout module ($PYTHON_EXE, or python3 with the klayout package, which .ci/run installs when
+it is missing), KLayout, Magic and Netgen, the SKY130 PDK under PDK_ROOT and the sign-off command
+`signoff`. `signoff` judges every figure
 against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prints.
 
@@ -140,10 +159,12 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prin
 |---|---|
 | ip/ | the six leaves (bh_bootsw, bh_hold, bh_ladder, bh_bias, bh_cmp, bh_enc) and the top bh_channel, hand-written SPICE |
 | rtl/ | bh_seq and its d_cosim wrapper |
+| model/ | the real-number model and its run around bh_seq |
+| flow/ | the OpenROAD flow's configuration, constraints, driver and readback |
 | bench/ | one ngspice deck for each bench |
 | layout/ | core.py, which draws bh_hold and bh_bootsw, and plot.py, which makes the layout pictures in doc/ |
-| bolsterhold/ | the estimation reference, the channel command and the measurement code |
+| bolsterhold/ | the estimation reference, the channel command, the model's parameter bench driver and calibration run, the flow report reader, the datasheet generator and the measurement code |
 | signoff/ | the channel's sign-off configuration, the drawn leaves' configurations, the copy of the locked limits and the pending list |
 | crossings/ | the corners of `make crossings` |
 | tests/ | unit tests, the sequencer testbench, test inputs (cases/) and the planted faults (faults/) |
-| doc/ | the design review table, the design failures, the crossings record and the layout pictures |
+| doc/ | the datasheet and its plots (generated), the design review table, the design failures, the crossings record and the layout pictures |
