@@ -74,48 +74,54 @@ the transistor row row_drift bounds it.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a fresh clone of commit 81ccdf7 in a mixed-case
+The figures below come from `bash .ci/run` on a fresh clone of commit 0d856d5 in a mixed-case
 folder with an empty HOME, on 2026-12-23 (run folder build/signoff/bolsterhold, its table in
 spec/table.md). bh_hold and bh_bootsw are simulated from their drawn, C-extracted layouts, every
-other block from its schematic, in ngspice 45. The four corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). CI repeats the run on every
-landing and prints the same table, so CI's log is the record for a later commit. That run ended
-in SIGNOFF FAIL on two pending-list errors alone (flash_kick at ff_hot was not listed, and
-hold_ripple, met at every corner, still was). The list was corrected afterwards and the whole
-run was not repeated.
+other block from its schematic, in ngspice 45; cal_error comes from the model with each corner's
+and sample's parameters from its transistor bench. The four corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in
+SIGNOFF OPEN: everything that failed stands in signoff/pending. CI repeats the run on every
+landing and prints the same table, so CI's log is the record for a later commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| offset_sigma (40 samples) | <= 3.5 mV | 5.99 | 6.02 | 6.18 | 7.34 | open |
-| track_settle (extracted core) | <= 0.5 mV | 0.008 | 0.148 | 0.225 | 0.082 | met |
-| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.32 | 0.26 | 0.26 | 0.43 | met |
-| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.08 | 0.88 | 1.07 | 1.30 | stretch, missed |
-| startup | <= 0.5 mV | 0.0013 | 0.022 | 0.002 | 0.0017 | met |
-| power at 10 MS/s | <= 300 uW | 291.8 | | | | met |
-| step_linearity | <= 3 % | 0.27 | 0.13 | 0.34 | 0.67 | met |
+| cal_error, worst of 20 samples (model) | <= 0.25 LSB | 0.100 | 0.106 | 0.107 | 0.117 | met |
+| cal_error_stretch, no mismatch (model) | <= 0.12 LSB | 0.043 | 0.061 | 0.056 | 0.102 | stretch, met |
+| model_agreement, row at coarse level 0 | <= 1.5 mV | 0 | 1.28 | 1.28 | 1.26 | met |
+| offset_sigma (40 samples) | <= 3.5 mV | 5.98 | 6.03 | 6.17 | 7.35 | open |
+| track_settle (extracted core) | <= 0.5 mV | 0.013 | 0.131 | 0.212 | 0.088 | met |
+| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.33 | 0.26 | 0.26 | 0.44 | met |
+| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.07 | 0.88 | 1.07 | 1.30 | stretch, missed |
+| startup | <= 0.5 mV | 0.0012 | 0.021 | 0.021 | 0.0014 | met |
+| power at 10 MS/s | <= 300 uW | 291.9 | | | | met |
+| missing_codes, nonmonotonic (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| row_widths, row at coarse level 0 | <= 0.3 LSB | 0.035 | 0.041 | 0.038 | 0.051 | met (judged at tt) |
+| step_linearity | <= 3 % | 0.28 | 0.12 | 0.34 | 0.67 | met |
 | row_drift | <= 0.6 mV | 0.010 | 0.011 | 0.036 | 0.053 | met |
-| inn_pedestal_diff | <= 3 mV | 1.26 | 2.61 | 1.85 | 2.66 | met |
-| pedestal_spread | <= 0.5 mV | 0.10 | 0.10 | 0.06 | 0.15 | met |
+| inn_pedestal_diff | <= 3 mV | 1.22 | 2.60 | 1.80 | 2.70 | met |
+| pedestal_spread | <= 0.5 mV | 0.09 | 0.10 | 0.05 | 0.17 | met |
 | device_stress, 1.8 V devices | <= 1.98 V | 1.86 | 1.77 | 1.68 | 2.03 | open at ff_hot |
-| trip end shift | <= 5 mV | 0.92 | 0.92 | 0.82 | 0.93 | met |
+| trip end shift | <= 5 mV | 0.92 | 0.99 | 0.82 | 0.94 | met |
 | flash_kick | <= 2 mV | 1.13 | 0.24 | 1.16 | 8.28 | open at ff_hot |
 | bias_startup | <= 1 % | 0.50 | 0.49 | 0.56 | 0.43 | met |
-| missing_codes, nonmonotonic (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| row_widths, row at coarse level 0 | <= 0.3 LSB | 0.035-0.051 over the corners (judged at tt) | | | | met |
-| model_agreement, cal_error | | | | | | the model is not built yet |
 
-The drawn leaves' own configurations pass whole: bh_hold (zero DRC errors in KLayout and
-Magic, LVS match of 514 MIM and 40 MOS devices, array_fine_span and array_plate_settle at the
-four corners, the planted layout fault caught by LVS) and bh_bootsw (zero DRC errors, LVS
-match, switch_ron at most 144 Ohm at ss_hot). The planted bias fault (the start-up device left
-out) reads 100 % on bias_startup at every corner. signoff/pending lists every open row with its
-best figure and reason, and the model, the estimation datapath, the logic flow and the
-datasheet, which are not built yet.
+The sequencer's rows are met in the same run: the logic bench made 35,269 checks with no
+failure, the reset test found no unknown output, and the stock OpenROAD flow on sky130hd routed
+bh_seq with no routing or antenna violation, a worst setup slack of 3.43 ns and a worst hold slack
+of 0.091 ns over the slow and fast corners with a 5 % derate. The drawn leaves' own
+configurations pass whole: bh_hold (zero DRC errors in KLayout and Magic, LVS match,
+array_fine_span and array_plate_settle at the four corners, the planted layout fault caught by
+LVS) and bh_bootsw (zero DRC errors, LVS match, switch_ron). The four planted faults are caught:
+the bias generator's start-up device left out (bias_startup at every corner), a fine-array group
+left on VSS (the model's fine span at tt), a row taken as containing the bin of its last code
+(the logic bench), and a via left out of the drawn hold array (LVS).
 
-The whole channel took 1237-1395 s of transient a corner in this run, with the other benches
-running beside it on 8 cores. `make test` prints every bench's time after each run; the run as
-a whole took 303 core-minutes, above the plan's 160, with the channel, the offset search and the
-hold and track benches at reltol 1e-5 as the largest items.
+The run took 216 core-minutes of bench time (about 36 minutes on 8 cores), above the plan's
+160: the channel took about 14 minutes a corner, the model bench 84 runs of 29 s on average, the flow 10.6
+minutes on two threads, and the plate, start-up and hold benches 3.5-5.5 minutes a corner. This
+is listed as ci-budget in signoff/pending. `make test` prints every bench's time after each run.
+
+The datasheet (doc/datasheet.md) is generated from this run by `make datasheet`.
 
 ![the drawn core: bh_hold (the arrays in common centroid with their dummy ring and plate drivers)](doc/core_layout.png)
 
