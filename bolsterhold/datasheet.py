@@ -373,7 +373,8 @@ def main(argv=None):
     try:
         say(f"reading the signoff run in {build}")
         report = load_report(build, ROOT)
-        run = f"the signoff run of the sources of commit {commit_name(ROOT)}"
+        run = (f"the signoff run whose listed inputs (benches, leaves, layouts and fault "
+               f"patches) match commit {commit_name(ROOT)}")
         spec = build / "signoff" / "bolsterhold" / "spec"
 
         say("reading the channel and power benches")

@@ -9,7 +9,7 @@ VREFL (0.74 V) and VREFH (1.06 V), so one LSB is 20 mV. At start-up the sequence
 the flash transition levels by wobbling the hold node with a coarse and a fine capacitor
 array, and then reports every code as a corrected error value.
 
-Every figure here comes from the signoff run of the sources of commit 0d856d5. Each says whether it comes from the model, the
+Every figure here comes from the signoff run whose listed inputs (benches, leaves, layouts and fault patches) match commit 62cd079. Each says whether it comes from the model, the
 schematic or the extracted layout (bh_hold and bh_bootsw are drawn and extracted; the
 ladder, comparators, bias and encoder are schematic with estimated wire loads).
 
