@@ -40,7 +40,8 @@ of the specification was eased for any of them.
      - risks a row
      - The agreement runs the model without noise, with the same corner's trip points and
        fine step.
-     - Not built yet: the model is pending, so the row model_agreement is pending.
+     - ``channel`` bench (model_agreement_mv and each width in counts for the model and the
+       transistors); 0-1.28 mV at the four corners in the clean-clone run of 0d856d5
    * - R4
      - ff_hot (cap low): a small MIM unit moves 23-28 % against 14 % for a large one, so the
        fine span falls to 3.12 LSB and a bin can be left uncovered.
@@ -179,7 +180,10 @@ of the specification was eased for any of them.
      - blocks CI and cal_error
      - Each model run simulates only what fits in 15 s: DC trip points, an .ac of the hold
        node and .noise. The row drift is left out of the model because row_drift bounds it.
-     - Not built yet: the model is pending.
+       The trips come from a rising and falling ramp, not a DC sweep, because the sweep met a
+       false operating point under signoff's start-up file.
+     - ``model`` bench; its parameter runs take 17-22 s alone and 29 s on average in the
+       clean-clone run of 0d856d5, above the 15 s (listed as ci-budget)
    * - R21
      - ff_hot, VIN 1.8 V, in track: the relief NMOS of the usual bootstrap sees about
        2.1-2.3 V from drain to source.
