@@ -22,7 +22,7 @@ error value.
                                                      CK_CMP --> all 15 comparators                   |
                                                      [bh_bias] NB --> all 15 comparators             |
  bh_seq (clock: CK_CMP inverted) --> trk_en, C0..C3, F0..F5                 <-------- CODE ----------+
-                                 --> ERR, OVR, BUSY, DONE, FAIL
+                                 --> ERR, OVR, BUSY, DONE, FAIL, table
 ```
 
 ## Blocks
@@ -141,7 +141,7 @@ layout/plot.py.
 | `make cal-model SEED=3 CORNER=tt` | the full calibration (16 rows of 64 steps) on the model with that mismatch sample (0 for none) at tt, ss_cold, ss_hot or ff_hot: the parameter bench, then the table, the true levels after the same endpoint fit and each level's error in LSB |
 | `make logic` | the self-checking logic bench, the Icarus reset test and the stock OpenROAD flow on sky130hd (flow/), with their figures |
 | `make logic-sim` | the sequencer testbench alone |
-| `make datasheet` | doc/datasheet.md and its plots from the last `make test` run in build/; it refuses a run older than the sources |
+| `make datasheet` | doc/datasheet.md and its plots from the last `make test` run in build/; it refuses a run whose listed inputs (benches, leaves, layouts, fault patches) differ from the sources |
 | `signoff sim signoff/bolsterhold.toml BENCH --corner tt` | one bench at one corner while you design |
 
 `make channel` takes the process corner (tt, ss, ff, sf, fs), the supply in volts and the
