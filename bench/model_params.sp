@@ -66,7 +66,9 @@ Xhold vhold pc0 pc1 pc2 pc3 pf0 pf1 pf2 pf3 pf4 pf5 refp vdd 0 bh_hold
 Cvhold vhold 0 15f
 * wire estimate: VHOLD on met4 to 15 comparator inputs, about 250 um
 
-* ladder, bias and the 15 comparators with the encoder as their load
+* ladder, bias and the 15 comparators without their SR latches
+* bolsterhold/model.py cuts the SR latch and its inverters out of bh_cmp, because the trips
+* are taken with the StrongARM held in reset, where the latch and the encoder load nothing.
 Xladder refh refl tapclk vr1 vr2 vr3 vr4 vr5 vr6 vr7 vr8 vr9 vr10 vr11 vr12 vr13 vr14 vr15
 + vdd 0 bh_ladder
 Xbias nb vdd 0 bh_bias
