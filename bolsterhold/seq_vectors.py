@@ -86,6 +86,13 @@ def row_sets():
                  "T_6 equals T_7, so bin 6 is covered and keeps a width of zero"))
     sets.append(("no_width", [[0] * (STEPS // 2) + [15] * (STEPS // 2) for _ in range(ROWS)],
                  "every row jumps from code 0 to 15, so no bin has a width and FAIL"))
+    sets.append(("first_bin_uncovered", front_end_rows(even_trips(20.0, 16.0), 21.0, start=25.0),
+                 "T_1 lies below row 0, so bin 1 is in no row while bin 14 is, and FAIL"))
+    sets.append(("middle_bin_uncovered",
+                 front_end_rows(trips_of_widths(20.0, [60.0 if j == 7 else 16.0
+                                                       for j in range(1, 15)]), 21.0),
+                 "bin 7 is 60 steps wide and no row starts in the 3 steps below T_7, so it is "
+                 "in no row while bin 14 is, and FAIL"))
     return sets
 
 

@@ -108,6 +108,36 @@ module bh_seq_bench;
                         name, cycle, trk_en, c, f, want_track, want_c, want_f));
     endtask
 
+    // Check one cycle of a row run: a track, 64 holds at c = row, then done
+    task automatic check_row_cycle(input int cycle, input logic [3:0] row);
+        bit want_busy;
+        bit want_track;
+        want_busy  = cycle < 65;
+        want_track = cycle == 0 || cycle >= 65;
+        check(busy === want_busy && done === !want_busy,
+              $sformatf("row %0d cycle %0d: busy %b done %b", row, cycle, busy, done));
+        check(trk_en === want_track && c === (want_track ? 4'd0 : row)
+              && f === (want_track ? 6'd0 : 6'(cycle - 1)),
+              $sformatf("row %0d cycle %0d: trk_en %b c %0d f %0d", row, cycle, trk_en, c, f));
+    endtask
+
+    // Run one row with start held high across its end, which must not start another
+    task automatic run_row(input logic [3:0] row);
+        $display("row at coarse level %0d, start held high", row);
+        mode = 2'd1;
+        row_sel = row;
+        start = 1'b1;
+        next_cycle();
+        for (int cycle = 0; cycle < 75; cycle++) begin
+            check_row_cycle(cycle, row);
+            next_cycle();
+        end
+        start = 1'b0;
+        next_cycle();
+        check(!busy && done, $sformatf("row %0d: busy %b done %b after start fell", row, busy,
+                                       done));
+    endtask
+
     // Check the table read-out and FAIL
     task automatic check_table(input string name);
         check(fail === expected[FAIL_WORD][0],
@@ -198,16 +228,10 @@ module bh_seq_bench;
             run_case(path);
             sets++;
             if (sets == 1) begin
-                // Check that a row run leaves the table alone
-                $display("row at coarse level 9 after %s", path);
-                mode = 2'd1;
-                row_sel = 4'd9;
-                start = 1'b1;
-                next_cycle();
-                start = 1'b0;
-                repeat (70) next_cycle();
-                check(!busy && done, "row run: not done");
-                check_table({path, " after a row run"});
+                // Check that row runs leave the table alone
+                run_row(4'd9);
+                run_row(4'd15);
+                check_table({path, " after row runs"});
             end
         end
         $fclose(index);

@@ -53,7 +53,8 @@ def test_the_logic_bench_passes_the_sequencer(tmp_path):
     assert result["checks"] > 1000
 
 
-@pytest.mark.parametrize("fault", ["seq_bin_end"])
+@pytest.mark.parametrize("fault", ["seq_bin_end", "seq_last_cover_only", "seq_row_ignores_select",
+                                   "seq_start_level"])
 def test_the_logic_bench_catches_the_planted_fault(tmp_path, fault):
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     result = logic_bench(tmp_path, broken_copy(tmp_path, patch))
