@@ -7,6 +7,7 @@ VDD ?= 1.8
 TEMP ?= 27
 ROW ?= 0
 SEED ?= 3
+PARAMS ?=
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
@@ -56,7 +57,7 @@ logic:
 	exit $$status
 
 cal-model:
-	$(PYTHON) -m bolsterhold.cal_model --corner '$(CORNER)' --seed '$(SEED)'
+	$(PYTHON) -m bolsterhold.cal_model --corner '$(CORNER)' --seed '$(SEED)' --params '$(PARAMS)'
 
 cosim:
 	sh scripts/build_cosim.sh build/cosim

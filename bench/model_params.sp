@@ -25,9 +25,18 @@ Rtrk trk_src trk_in 50
 Rtrkoff trk_in 0 1meg
 Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
 
-* Hold the taps on the ladder and the comparators in reset, as they are when the switch opens.
-Vtapclk tapclk_src 0 {vdd}
-Rtapclk tapclk_src tapclk 50
+* Tap clock buffered as in the channel. It holds the taps on the ladder for the sweep and the
+* .ac, and follows the track gating in the transient, so that each INN takes its pedestal.
+Vtapdc tapdc_src 0 {vdd}
+Rtapdc tapdc_src tap_in 50
+Vtapstep tapstep_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd}
++ 142.2n 0 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0)
+Rtapstep tapstep_src tap_in 1e12
+Xtapbuf tap_in 0 0 vdd vdd tapclk sky130_fd_sc_hd__clkbuf_4
+Ctapclk tapclk 0 30f
+* wire estimate: tap switch clock along the ladder, about 300 um
+
+* Hold the comparators in reset, as they are when the switch opens.
 Vcmpclk cmpclk_src 0 0
 Rcmpclk cmpclk_src cmpclk 50
 
@@ -248,7 +257,7 @@ echo "noise_out_v = $&onoise_total"
 destroy all
 
 * Take each plate bit's share of Csum from an .ac of VHOLD held at 0.90 V, then the whole fine
-* array's at 0.76, 0.90 and 1.04 V. Every share is taken against the run with all bits low.
+* array's at three held levels. Every share is taken against the run with all bits low.
 alter rsweep = 1e12
 echo "model_params: .ac of the hold node"
 ac lin 1 1meg 1meg
@@ -269,12 +278,15 @@ alter vf2 dc = $vddval
 alter vf3 dc = $vddval
 alter vf4 dc = $vddval
 alter vf5 dc = $vddval
+let index = 0
 foreach level 0.76 0.9 1.04
   alter vlevel dc = $level
   ac lin 1 1meg 1meg
   let share = mag(v(vhold) / v(refp))
-  echo "ac_fine_$level = $&share"
+  echo "fine_level{$&index}_v = $level"
+  echo "ac_fine{$&index} = $&share"
   destroy all
+  let index = index + 1
 end
 alter vf0 dc = 0
 alter vf1 dc = 0
@@ -283,20 +295,38 @@ alter vf3 dc = 0
 alter vf4 dc = 0
 alter vf5 dc = 0
 
-* Track 0.74, 0.90 and 1.06 V for 40 ns each and read the held value 6 ns after each opening.
+* Track the three inputs of Vin for 40 ns each and read the held value 6 ns after each opening,
+* with the taps sampled as in the channel.
 echo "model_params: switch and hold transient"
 alter rlevel = 1e12
 alter vlevel dc = 0.74
+alter rtapdc = 1e12
+alter rtapstep = 50
 * Tighten the tolerances for this run alone: at the default reltol of 1e-3 the held values
 * came up to 0.8 mV away from a run at reltol 1e-5.
 option reltol=1e-4 vntol=1e-7
 tran 1n 250n 0 5n
-meas tran held_074 find v(vhold) at=48n
-meas tran held_090 find v(vhold) at=148n
-meas tran held_106 find v(vhold) at=248n
-echo "held_074_v = $&held_074"
-echo "held_090_v = $&held_090"
-echo "held_106_v = $&held_106"
+meas tran held0 find v(vhold) at=48n
+meas tran held1 find v(vhold) at=148n
+meas tran held2 find v(vhold) at=248n
+meas tran input0 find v(vin_src) at=40n
+meas tran input1 find v(vin_src) at=140n
+meas tran input2 find v(vin_src) at=240n
+echo "held0_v = $&held0"
+echo "held1_v = $&held1"
+echo "held2_v = $&held2"
+echo "input0_v = $&input0"
+echo "input1_v = $&input1"
+echo "input2_v = $&input2"
+
+* Take each INN's pedestal in the second track: its value 6 ns after TS falls against its value
+* just before, where the sweep held it.
+foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tap_before find v(vr$tap) at=140n
+  meas tran tap_after find v(vr$tap) at=148n
+  let pedestal = tap_after - tap_before
+  echo "inn_pedestal{$tap}_v = $&pedestal"
+end
 echo "model_params: done"
 .endc
 

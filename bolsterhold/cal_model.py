@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from bolsterhold import channel, estimate, measure, model
+from bolsterhold.ngspice import SimulationError
 
 ROOT = model.ROOT
 # the specification's corners
@@ -34,22 +35,29 @@ def show(figures):
         print(f"{name} = {value}", flush=True)
 
 
-def run(folder, header, netlist, seed, vrefh, vrefl, sources):
+def run(folder, header, netlist, seed, vrefh, vrefl, sources, given=None):
     started = time.monotonic()
 
-    # Extract the parameters at this corner and sample
-    say("running the parameter bench (DC sweep, .noise, .ac and a switch-and-hold transient)")
-    values = model.extract(folder, header, netlist, vrefh, vrefl)
-    extracted = time.monotonic() - started
+    # Extract the parameters at this corner and sample, or read a given file
     parameter_file = folder / "model_params.txt"
-    model.write_parameters(parameter_file, values, sources + [
-        "trips from a DC sweep of the preamplifiers with the latch offset estimated from its "
-        "devices' thresholds, noise estimated from .noise"])
-    for k in range(1, estimate.TRANSITIONS + 1):
-        say(f"comparator {k}: trip {1000 * values[f'trip{k}']:.3f} mV, latch share "
-            f"{1000 * values[f'latch_offset{k}']:+.3f} mV (estimate)")
+    if given is None:
+        say("running the parameter bench (DC sweep, .noise, .ac and a switch-and-hold transient)")
+        values = model.extract(folder, header, netlist, vrefh, vrefl)
+        model.write_parameters(parameter_file, values, sources + [
+            "trips from a DC sweep of the preamplifiers with the latch offset estimated from "
+            "its devices' thresholds and the INN pedestal added, noise estimated from .noise"])
+        for k in range(1, estimate.TRANSITIONS + 1):
+            say(f"comparator {k}: trip {1000 * values[f'trip{k}']:.3f} mV, latch share "
+                f"{1000 * values[f'latch_offset{k}']:+.3f} mV (estimate), INN pedestal "
+                f"{1000 * values[f'inn_pedestal{k}']:+.3f} mV")
+    else:
+        say(f"reading the parameters from {given}")
+        values = model.read_parameters(given.read_text())
+        parameter_file = given
+    extracted = time.monotonic() - started
     say(f"comparator noise {1000 * values['noise_rms']:.3f} mV rms (estimate from .noise)")
-    say(f"fine step at 0.90 V {1000 * values['fine_share_090'] * vrefh / 63:.4f} mV")
+    step = 1000 * values["fine_share1"] * vrefh / 63
+    say(f"fine step at {values['fine_level1']:.2f} V {step:.4f} mV")
 
     # Calibrate on the model
     vvp = model.build_model(folder)
@@ -72,7 +80,9 @@ def run(folder, header, netlist, seed, vrefh, vrefl, sources):
                "reference_fail": int(result["reference_fail"]),
                "sequencer_fail": fail,
                "noise_mv_rms": round(1000 * values["noise_rms"], 4),
-               "parameter_seconds": round(extracted, 1)}
+               "parameter_seconds": round(extracted, 1),
+               "t8_offset_lsb": round(table[7] / estimate.ONE - 8, 4),
+               "t8_true_offset_lsb": round(result["truth"][7] - 8, 4)}
     figures.update({f"error_t{j + 1}_lsb": round(result["errors"][j], 4)
                     for j in range(estimate.TRANSITIONS)})
     show(figures)
@@ -96,8 +106,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="tt, ss_cold, ss_hot or ff_hot")
     parser.add_argument("--seed", default="3", help="mismatch and noise seed, 0 for none")
     parser.add_argument("--out", default=None, help="run folder")
+    parser.add_argument("--params", default="", help="a parameter file to calibrate on, in place "
+                        "of the parameter bench")
     arguments = parser.parse_args(argv)
 
+    given = None
     try:
         if arguments.signoff:
             names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VREFH",
@@ -118,6 +131,13 @@ def main(argv=None):
                 raise model.ModelError(f"unknown corner {arguments.corner!r} "
                                        f"(use one of {', '.join(CORNERS)})")
             seed = whole_number(arguments.seed, "SEED")
+
+            # Refuse a given parameter file that is missing or garbled before anything runs
+            if arguments.params:
+                given = Path(arguments.params).resolve()
+                if not given.is_file():
+                    raise model.ModelError(f"parameter file {arguments.params} is missing")
+                model.read_parameters(given.read_text())
             process, vdd, temp = CORNERS[arguments.corner]
             vrefh, vrefl = channel.VREFH, channel.VREFL
             folder = Path(arguments.out or ROOT / "build" / "cal_model"
@@ -129,10 +149,12 @@ def main(argv=None):
             netlist.write_text(channel.plain_netlist())
             sources = [f"corner {arguments.corner} ({process}, {vdd} V, {temp} C), "
                        f"mismatch seed {seed}, schematic leaves"]
+        if given is not None:
+            sources = [f"parameters of {arguments.params}, seed {seed}"]
         say(f"{sources[0]}, run folder {folder}")
-        run(folder, header, netlist, seed, vrefh, vrefl, sources)
+        run(folder, header, netlist, seed, vrefh, vrefl, sources, given)
     except (model.ModelError, measure.MeasureError, estimate.RowError,
-            channel.ChannelError) as error:
+            channel.ChannelError, SimulationError) as error:
         print(f"cal_model: failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -3,14 +3,13 @@
 import argparse
 import math
 import os
-import shutil
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
 from bolsterhold import estimate, measure, model
+from bolsterhold.ngspice import SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130A/libs.tech/combined"
@@ -45,7 +44,7 @@ FAILED_FIGURE = 99.0
 
 
 class ChannelError(RuntimeError):
-    """A simulation that failed or could not be run."""
+    """A channel run that could not be set up or read."""
 
 
 def say(text):
@@ -306,6 +305,13 @@ def fine_step_mv(times, vhold):
     return 1000.0 * (high - low) / (ROW_STEPS - 1)
 
 
+def row_held(times, vhold):
+    """VHOLD at each step of the row, just before CK_CMP rises."""
+    first = RAMP_SAMPLES + 1
+    return [value_at(times, vhold, ((first + w) * PERIOD_NS + HOLD_READ_NS) * 1e-9)
+            for w in range(ROW_STEPS)]
+
+
 def code_figures(codes, early_codes, step_mv):
     """Figures of the ramp and the row, and the row's widths in counts."""
     codes = measure.check_codes(codes)
@@ -354,52 +360,6 @@ def read_trips(text, bins):
     needed = sorted({j for j in bins} | {j + 1 for j in bins})
     figures = measure.read_figures(text, [f"t{j}_mv" for j in needed])
     return {j: figures[f"t{j}_mv"] for j in needed}
-
-
-# ---- running ngspice -----------------------------------------------------------------------
-
-COSIM_BROKEN = ("mismatched xspice/co-simulator", "unable to open input file")
-
-
-def run_ngspice(deck, folder, name, shown, seconds=3600):
-    """Run one deck in folder, echo the lines that start with shown, and return its log."""
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-
-    # Line-buffer ngspice, which holds its output in a block when it writes to a pipe
-    command = ["ngspice", "-b", deck_path.name]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-
-    # Kill a run that outlives its time: a d_cosim model that failed to load can leave ngspice
-    # waiting with no output.
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
-        watchdog = threading.Timer(seconds, process.kill)
-        watchdog.start()
-        try:
-            for line in process.stdout:
-                log.write(line)
-                if line.startswith(shown):
-                    print(line.rstrip(), flush=True)
-            status = process.wait()
-        finally:
-            timed_out = not watchdog.is_alive()
-            watchdog.cancel()
-    if timed_out:
-        raise ChannelError(f"{name} simulation timed out after {seconds} s; see {log_path}")
-
-    text = log_path.read_text()
-    errors = [line.strip() for line in text.splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "timestep too small" in line.lower()
-              or any(broken in line.lower() for broken in COSIM_BROKEN)]
-    if status != 0 or errors:
-        detail = errors[0] if errors else f"exit status {status}"
-        raise ChannelError(f"{name} simulation failed ({detail}); see {log_path}")
-    return text
 
 
 # ngspice lower-cases the whole netlist, d_cosim's file path included, so the compiled sequencer
@@ -463,8 +423,11 @@ def run(folder, includes, vdd, row):
     trip_log = run_ngspice(trip_deck(trip_path.read_text(), includes), folder, "trip",
                            ("trip:",))
     show(width_figures(widths, step, read_trips(trip_log, widths)))
-    held = value_at(times, values["xchan.vhold"], ((RAMP_SAMPLES + 1) * PERIOD_NS + HOLD_READ_NS) * 1e-9)
-    show(model.agreement_figures(folder, trip_log, widths, step, held, VREFH, VREFL))
+
+    # Compare with the noiseless model on the same row
+    held = row_held(times, values["xchan.vhold"])
+    show(model.agreement_figures(folder, includes[0], includes[1], row, trip_log,
+                                 codes[RAMP_SAMPLES + 1:], held, VREFH, VREFL))
     say(f"done in {time.monotonic() - started:.0f} s")
 
 
@@ -533,7 +496,8 @@ def main(argv=None):
             includes = [header, netlist]
             say(f"process {arguments.corner}, VDD {vdd} V, {temp} C, run folder {folder}")
         run(folder, includes, vdd, row)
-    except (ChannelError, measure.MeasureError, estimate.RowError, model.ModelError) as error:
+    except (ChannelError, SimulationError, measure.MeasureError, estimate.RowError,
+            model.ModelError) as error:
         print(f"channel: failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -7,13 +7,13 @@ import time
 from pathlib import Path
 
 from bolsterhold import estimate, measure
+from bolsterhold.ngspice import SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSITIONS = estimate.TRANSITIONS
 LSB_MV = measure.LSB_MV
 ROW_INPUT = 0.74
-HELD_LEVELS = (0.76, 0.9, 1.04)
-PEDESTAL_LEVELS = (0.74, 0.9, 1.06)
+LEVELS = 3
 COARSE_BITS = ("c0", "c1", "c2", "c3")
 FINE_BITS = ("f0", "f1", "f2", "f3", "f4", "f5")
 LATCH_PAIRS = (("ln", "lp"), ("m4", "m3"), ("m5", "m6"))
@@ -189,24 +189,32 @@ def trip_points(inputs, outputs, offsets):
 
 
 def array_shares(figures):
-    """Each plate bit's share of Csum at 0.90 V, and the fine array's share at each level."""
+    """Each plate bit's share of Csum at 0.90 V, and the fine array's share at each held level."""
     shares = {}
     base = figures["ac_none"]
     for bit in COARSE_BITS + FINE_BITS:
         shares[bit] = figures[f"ac_v{bit}"] - base
-    fine = {}
-    for level in HELD_LEVELS:
-        fine[level] = figures[f"ac_fine_{level:g}"] - base
-    for name, value in list(shares.items()) + [(f"fine at {k:g} V", v) for k, v in fine.items()]:
+    fine = [figures[f"ac_fine{i}"] - base for i in range(LEVELS)]
+    named = list(shares.items()) + [(f"fine at level {i}", v) for i, v in enumerate(fine)]
+    for name, value in named:
         if not 0 < value < 1:
             raise ModelError(f"share of {name} is {value:.4g}, outside 0-1")
     return shares, fine
 
 
-AC_FIGURES = (["ac_none"]
-              + ["ac_fine_" + f"{level:g}" for level in HELD_LEVELS]
+def ascending(levels, what):
+    """Levels that must rise strictly, as the parabolas through them need."""
+    if any(high <= low for low, high in zip(levels, levels[1:])):
+        raise ModelError(f"the {what} levels {levels} do not rise")
+    return levels
+
+
+AC_FIGURES = (["ac_none"] + [f"ac_fine{i}" for i in range(LEVELS)]
               + ["ac_v" + bit for bit in COARSE_BITS + FINE_BITS])
-HELD_FIGURES = ["held_074_v", "held_090_v", "held_106_v"]
+LEVEL_FIGURES = ([f"fine_level{i}_v" for i in range(LEVELS)]
+                 + [f"held{i}_v" for i in range(LEVELS)] + [f"input{i}_v" for i in range(LEVELS)])
+INN_FIGURES = [f"inn_pedestal{k}_v" for k in range(1, TRANSITIONS + 1)]
+INN_PEDESTAL_BOUND = 0.02
 
 
 def parameters(log_text, sweep_text, vrefh, vrefl):
@@ -215,7 +223,7 @@ def parameters(log_text, sweep_text, vrefh, vrefl):
     offsets = latch_offsets(thresholds)
     inputs, outputs = read_sweep(sweep_text)
     trips, gains = trip_points(inputs, outputs, offsets)
-    figures = measure.read_figures(log_text, AC_FIGURES + HELD_FIGURES
+    figures = measure.read_figures(log_text, AC_FIGURES + LEVEL_FIGURES + INN_FIGURES
                                    + ["noise_out_v", "noise_op_op_v", "noise_op_om_v"])
     shares, fine = array_shares(figures)
     for name in ("noise_op_op_v", "noise_op_om_v"):
@@ -228,16 +236,27 @@ def parameters(log_text, sweep_text, vrefh, vrefl):
     if not noise > 0:
         raise ModelError(f"comparator noise {noise:.4g} V is not positive")
 
+    # Move each trip by its INN pedestal: the sweep held INN on its tap, the flash holds it
+    # sampled
     result = {"vrefh": vrefh, "vrefl": vrefl, "noise_rms": noise}
     for k in range(1, TRANSITIONS + 1):
-        result[f"trip{k}"] = trips[k]
+        inn = figures[f"inn_pedestal{k}_v"]
+        if not abs(inn) < INN_PEDESTAL_BOUND:
+            raise ModelError(f"INN pedestal of comparator {k} is {1000 * inn:.4g} mV, "
+                             "not a pedestal")
+        result[f"trip{k}"] = trips[k] + inn
+        result[f"trip_dc{k}"] = trips[k]
+        result[f"inn_pedestal{k}"] = inn
         result[f"latch_offset{k}"] = offsets[k] / gains[k]
     for bit, share in shares.items():
         result[f"share_{bit}"] = share
-    for level, share in fine.items():
-        result[f"fine_share_{round(level * 100):03d}"] = share
-    for level, name in zip(PEDESTAL_LEVELS, HELD_FIGURES):
-        result[f"pedestal_{round(level * 100):03d}"] = figures[name] - level
+    fine_levels = ascending([figures[f"fine_level{i}_v"] for i in range(LEVELS)], "fine")
+    inputs = ascending([figures[f"input{i}_v"] for i in range(LEVELS)], "pedestal")
+    for i in range(LEVELS):
+        result[f"fine_level{i}"] = fine_levels[i]
+        result[f"fine_share{i}"] = fine[i]
+        result[f"pedestal_level{i}"] = inputs[i]
+        result[f"pedestal{i}"] = figures[f"held{i}_v"] - inputs[i]
     return result
 
 
@@ -246,8 +265,11 @@ def parameters(log_text, sweep_text, vrefh, vrefl):
 PARAMETER_NAMES = (["vrefh", "vrefl", "noise_rms"]
                    + [f"trip{k}" for k in range(1, TRANSITIONS + 1)]
                    + [f"share_{bit}" for bit in COARSE_BITS + FINE_BITS]
-                   + [f"fine_share_{round(level * 100):03d}" for level in HELD_LEVELS]
-                   + [f"pedestal_{round(level * 100):03d}" for level in PEDESTAL_LEVELS])
+                   + [f"fine_level{i}" for i in range(LEVELS)]
+                   + [f"fine_share{i}" for i in range(LEVELS)]
+                   + [f"pedestal_level{i}" for i in range(LEVELS)]
+                   + [f"pedestal{i}" for i in range(LEVELS)])
+PARAMETER_LINE = re.compile(r"^([a-z][a-z0-9_]*)[ \t]+([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)$")
 
 
 def write_parameters(path, values, sources):
@@ -266,18 +288,16 @@ def read_parameters(text):
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.startswith("#"):
             continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise ModelError(f"line {number} of the parameter file is not 'name value'")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise ModelError(f"parameter {fields[0]} is not a number: {fields[1]!r}")
+        match = PARAMETER_LINE.match(line.strip())
+        if not match:
+            raise ModelError(f"line {number} of the parameter file is not a name and one "
+                             f"number: {line.strip()!r}")
+        name, value = match.group(1), float(match.group(2))
         if not math.isfinite(value):
-            raise ModelError(f"parameter {fields[0]} is {value}")
-        if fields[0] in values:
-            raise ModelError(f"parameter {fields[0]} is given twice")
-        values[fields[0]] = value
+            raise ModelError(f"parameter {name} is {value}")
+        if name in values:
+            raise ModelError(f"parameter {name} is given twice")
+        values[name] = value
     missing = [name for name in PARAMETER_NAMES if name not in values]
     if missing:
         raise ModelError("parameters missing: " + ", ".join(missing))
@@ -288,7 +308,7 @@ def read_parameters(text):
 
 def pedestal_at(values, vin):
     """Pedestal at vin, by the parabola through the three measured levels."""
-    points = [(level, values[f"pedestal_{round(level * 100):03d}"]) for level in PEDESTAL_LEVELS]
+    points = [(values[f"pedestal_level{i}"], values[f"pedestal{i}"]) for i in range(LEVELS)]
     total = 0.0
     for i, (xi, yi) in enumerate(points):
         term = yi
@@ -359,8 +379,6 @@ def netlist_text(path, depth=0):
 
 def extract(folder, header, netlist, vrefh, vrefl, seconds=600):
     """Run the parameter bench on header and netlist in folder, and return the parameters."""
-    from bolsterhold import channel
-
     started = time.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -375,8 +393,8 @@ def extract(folder, header, netlist, vrefh, vrefl, seconds=600):
     deck = params_deck(bench.read_text(), [Path(header).resolve(), Path(netlist).resolve(),
                                            front.resolve()])
     try:
-        log = channel.run_ngspice(deck, folder, "model_params", ("model_params:",), seconds)
-    except channel.ChannelError as error:
+        log = run_ngspice(deck, folder, "model_params", ("model_params:",), seconds)
+    except SimulationError as error:
         raise ModelError(str(error))
     say(f"parameter bench took {time.monotonic() - started:.1f} s")
     if not sweep.exists():
@@ -421,7 +439,8 @@ def run_model(vvp, parameter_file, seed, row=None, noiseless=False, vin=ROW_INPU
     lines = []
     for line in process.stdout:
         lines.append(line)
-        if line.startswith("model:") and not line.startswith(("model: row", "model: table")):
+        if line.startswith("model:") and not line.startswith(("model: row", "model: table",
+                                                              "model: held")):
             print(line.rstrip(), flush=True)
     status = process.wait()
     text = "".join(lines)
@@ -483,68 +502,144 @@ def smallest_cover(rows):
 
 def fine_span_lsb(values):
     """Span of the 63 fine steps at the held level where they are smallest, in LSB."""
-    smallest = min(values[f"fine_share_{round(level * 100):03d}"] for level in HELD_LEVELS)
+    smallest = min(values[f"fine_share{i}"] for i in range(LEVELS))
     return smallest * values["vrefh"] / (LSB_MV / 1000.0)
 
 
 # ---- agreement with the transistor channel -------------------------------------------------------
 
-def agreement_parameters(trips_mv, step_mv, held_v, vrefh, vrefl):
-    """Model parameters for the channel's row: its trip bench, its fine step and its held level.
+HELD_LINE = re.compile(r"^model: held (\d+):((?: \S+)+)\s*$")
+EXTRAPOLATION_STEPS = 4
 
-    The fine bits are taken as binary multiples of the measured step, flat over the held level,
-    and the pedestal as the held level less the row's input. Row 0 moves no coarse bit, so the
-    coarse shares are zero.
-    """
+
+def read_held(text, row):
+    """The model's held value at each of the row's 64 steps, in V."""
+    for line in text.splitlines():
+        match = HELD_LINE.match(line)
+        if match and int(match.group(1)) == row:
+            try:
+                held = [float(value) for value in match.group(2).split()]
+            except ValueError:
+                raise ModelError(f"the model's held values of row {row} are not numeric")
+            if len(held) != estimate.ROW_LENGTH:
+                raise ModelError(f"the model printed {len(held)} held values of row {row}, "
+                                 f"expected {estimate.ROW_LENGTH}")
+            return held
+    raise ModelError(f"the model printed no held values of row {row}")
+
+
+def rising(held, what):
+    if len(held) < 2 or any(not math.isfinite(v) for v in held):
+        raise ModelError(f"the {what} row's held values are missing or not numeric")
+    if any(high <= low for low, high in zip(held, held[1:])):
+        raise ModelError(f"the {what} row's held value does not rise at every step")
+    return held
+
+
+def position(held, level):
+    """Fractional step at which the rising held values reach level, extrapolated at most a few
+    steps past either end of the row."""
+    last = len(held) - 1
+    if level <= held[0]:
+        low = 0
+    elif level >= held[last]:
+        low = last - 1
+    else:
+        low = max(i for i in range(last) if held[i] <= level)
+    found = low + (level - held[low]) / (held[low + 1] - held[low])
+    if not -EXTRAPOLATION_STEPS <= found <= last + EXTRAPOLATION_STEPS:
+        raise ModelError(f"level {1000 * level:.3f} mV lies {found:.1f} steps along the row, "
+                         "too far outside it")
+    return found
+
+
+def contained(held, trips):
+    """Transitions j (1-15) whose trip, the j-th lowest, the row's held values cross."""
+    ordered = sorted(trips)
+    return {j for j in range(1, len(ordered) + 1) if held[0] < ordered[j - 1] <= held[-1]}
+
+
+def row_error(channel_held, channel_trips, model_held, model_trips, step_mv):
+    """Largest difference over the row's transitions between the model's and the channel's
+    transition positions, each from its own held values and trip points, in mV along the row.
+
+    The code changes where the held value passes the j-th lowest trip, so both sides' trips are
+    sorted. Transitions that either row contains are compared."""
     if not step_mv > 0:
         raise ModelError(f"fine step {step_mv} mV is not positive")
-    unit = step_mv / 1000.0 / vrefh
-    values = {"vrefh": vrefh, "vrefl": vrefl, "noise_rms": 0.0}
-    for k in range(1, TRANSITIONS + 1):
-        if k not in trips_mv:
-            raise ModelError(f"trip point {k} is missing from the trip bench")
-        values[f"trip{k}"] = trips_mv[k] / 1000.0
-    for bit in COARSE_BITS:
-        values[f"share_{bit}"] = 0.0
-    for k, bit in enumerate(FINE_BITS):
-        values[f"share_{bit}"] = unit * (1 << k)
-    for level in HELD_LEVELS:
-        values[f"fine_share_{round(level * 100):03d}"] = unit * 63
-    for level in PEDESTAL_LEVELS:
-        values[f"pedestal_{round(level * 100):03d}"] = held_v - ROW_INPUT
-    return values
+    if len(channel_trips) != TRANSITIONS or len(model_trips) != TRANSITIONS:
+        raise ModelError(f"both sides need {TRANSITIONS} trip points")
+    rising(channel_held, "channel")
+    rising(model_held, "model")
+    transitions = contained(channel_held, channel_trips) | contained(model_held, model_trips)
+    if not transitions:
+        raise ModelError("neither row contains a transition")
+    channel_sorted, model_sorted = sorted(channel_trips), sorted(model_trips)
+    errors = {j: (position(model_held, model_sorted[j - 1])
+                  - position(channel_held, channel_sorted[j - 1])) * step_mv
+              for j in sorted(transitions)}
+    return errors, max(abs(error) for error in errors.values())
 
 
-def width_agreement(model_widths, channel_widths, step_mv):
-    """Largest difference of the row's bin widths between model and transistors, in mV."""
+def width_agreement(model_widths, channel_widths, model_step_mv, channel_step_mv):
+    """Largest difference of the row's bin widths between model and transistors, in mV, each
+    side's widths in its own fine steps."""
     if not channel_widths:
         raise ModelError("the transistor row holds no whole bin")
     if set(model_widths) != set(channel_widths):
         raise ModelError(f"the model row holds bins {sorted(model_widths)}, the transistor row "
                          f"{sorted(channel_widths)}")
-    return max(abs(model_widths[j] - channel_widths[j]) for j in channel_widths) * step_mv
+    return max(abs(model_widths[j] * model_step_mv - channel_widths[j] * channel_step_mv)
+               for j in channel_widths)
 
 
-def agreement_figures(folder, trip_log, channel_widths, step_mv, held_v, vrefh, vrefl):
-    """Run the noiseless model on row 0 and compare its widths with the transistor row's."""
+def agreement_figures(folder, header, netlist, row, trip_log, channel_codes, channel_held,
+                      vrefh, vrefl):
+    """The noiseless model on the channel's row, with the parameter bench's figures made on the
+    same netlist at the same corner, against the transistor row.
+
+    model_agreement compares the bin widths, model_row_error the transition positions."""
     folder = Path(folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    names = [f"t{k}_mv" for k in range(1, TRANSITIONS + 1)]
-    printed = measure.read_figures(trip_log, names)
-    trips_mv = {k: printed[f"t{k}_mv"] for k in range(1, TRANSITIONS + 1)}
-    parameter_file = folder / "agreement_params.txt"
-    write_parameters(parameter_file, agreement_parameters(trips_mv, step_mv, held_v, vrefh, vrefl),
-                     ["trips from the channel's trip bench, fine step and held level from its row"])
-    say("running the noiseless model on row 0 with the trip bench's trip points")
-    output = run_model(build_model(folder), parameter_file, 1, row=0, noiseless=True)
-    (codes,), _, _ = read_model_output(output, [0])
+    say("running the parameter bench on the channel's netlist")
+    values = extract(folder, header, netlist, vrefh, vrefl)
+    parameter_file = folder / "model_params.txt"
+    write_parameters(parameter_file, values, ["the channel's header and netlist, no mismatch"])
+    say(f"running the noiseless model on row {row}")
+    output = run_model(build_model(folder), parameter_file, 1, row=row, noiseless=True)
+    (codes,), _, _ = read_model_output(output, [row])
+    model_held = read_held(output, row)
     say("model row codes " + " ".join(str(code) for code in codes))
+
+    channel_trips = [v / 1000.0 for v in read_trip_points(trip_log)]
+    model_trips = [values[f"trip{k}"] for k in range(1, TRANSITIONS + 1)]
+    channel_step = 1000.0 * (channel_held[-1] - channel_held[0]) / (len(channel_held) - 1)
+    model_step = 1000.0 * (model_held[-1] - model_held[0]) / (len(model_held) - 1)
+    figures = {"model_fine_step_mv": round(model_step, 4)}
+    for k in range(1, TRANSITIONS + 1):
+        figures[f"model_trip{k}_shift_mv"] = round(1000.0 * (model_trips[k - 1]
+                                                             - channel_trips[k - 1]), 4)
     model_widths = estimate.row_widths(codes)
-    figures = {f"model_width{j}_counts": counts for j, counts in model_widths.items()}
+    channel_widths = estimate.row_widths(channel_codes)
+    figures.update({f"model_width{j}_counts": counts for j, counts in model_widths.items()})
     try:
         figures["model_agreement_mv"] = round(width_agreement(model_widths, channel_widths,
-                                                              step_mv), 4)
+                                                              model_step, channel_step), 4)
     except ModelError as error:
         say(f"no agreement figure: {error}")
         figures["model_agreement_mv"] = FAILED_FIGURE
+    try:
+        errors, worst = row_error(channel_held, channel_trips, model_held, model_trips,
+                                  channel_step)
+        figures.update({f"t{j}_row_error_mv": round(e, 4) for j, e in errors.items()})
+        figures["model_row_error_mv"] = round(worst, 4)
+    except ModelError as error:
+        say(f"no row error figure: {error}")
+        figures["model_row_error_mv"] = FAILED_FIGURE
     return figures
+
+
+def read_trip_points(trip_log):
+    """The 15 trip points of the trip bench, in mV."""
+    printed = measure.read_figures(trip_log, [f"t{k}_mv" for k in range(1, TRANSITIONS + 1)])
+    return [printed[f"t{k}_mv"] for k in range(1, TRANSITIONS + 1)]

@@ -32,6 +32,8 @@ XBF5 F5 VSS VSS VDD VDD PF5 sky130_fd_sc_hd__buf_2
 
 * front end
 XSW VIN VHOLD TRK VDD VSS bh_bootsw
+CVIN VIN VSS 20f
+* wire estimate: input pin to the switch, about 200 um of met2
 XHOLD VHOLD PC0 PC1 PC2 PC3 PF0 PF1 PF2 PF3 PF4 PF5 VREFH VDD VSS bh_hold
 CVHOLD VHOLD VSS 15f
 * wire estimate: VHOLD on met4 from the array to 15 comparator inputs, about 250 um

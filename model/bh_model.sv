@@ -33,6 +33,74 @@ module bh_model (
     integer stored;
     string path;
 
+    // Tell a name: a lower-case letter, then letters, digits and underscores
+    function automatic bit is_name(input string text);
+        if (text.len() == 0 || !(text[0] >= "a" && text[0] <= "z"))
+            return 0;
+        for (int i = 1; i < text.len(); i++)
+            if (!((text[i] >= "a" && text[i] <= "z") || (text[i] >= "0" && text[i] <= "9")
+                  || text[i] == "_"))
+                return 0;
+        return 1;
+    endfunction
+
+    // Tell a decimal number with an optional sign, fraction and exponent, and nothing else
+    function automatic bit is_number(input string text);
+        int i, digits;
+        i = 0;
+        digits = 0;
+        if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+            i++;
+        while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+            i++;
+            digits++;
+        end
+        if (i < text.len() && text[i] == ".") begin
+            i++;
+            while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+                i++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 0;
+        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+            i++;
+            if (i < text.len() && (text[i] == "+" || text[i] == "-"))
+                i++;
+            digits = 0;
+            while (i < text.len() && text[i] >= "0" && text[i] <= "9") begin
+                i++;
+                digits++;
+            end
+            if (digits == 0)
+                return 0;
+        end
+        return i == text.len();
+    endfunction
+
+    // Split a line at spaces and tabs into words, keeping the first three
+    string words [0:2];
+    function automatic int split(input string line);
+        int count, start;
+        count = 0;
+        start = -1;
+        for (int i = 0; i <= line.len(); i++) begin
+            // Icarus takes no \r in a string, so the white space is given as byte codes
+            if (i == line.len() || line[i] == 8'd32 || line[i] == 8'd9 || line[i] == 8'd10
+                || line[i] == 8'd13) begin
+                if (start >= 0) begin
+                    if (count < 3)
+                        words[count] = line.substr(start, i - 1);
+                    count++;
+                    start = -1;
+                end
+            end else if (start < 0)
+                start = i;
+        end
+        return count;
+    endfunction
+
     // Read one parameter, ending the run when it is missing
     function automatic real setting(input string name);
         for (int i = 0; i < stored; i++)
@@ -56,7 +124,7 @@ module bh_model (
              + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
     endfunction
 
-    // Csum at v against Csum at 0.90 V, from the fine array's share at three held levels
+    // Csum at v against Csum at the middle level, from the fine array's share at three levels
     function automatic real csum_ratio(input real v);
         return parabola(v, level[0], fine_share[1] / fine_share[0], level[1], 1.0,
                         level[2], fine_share[1] / fine_share[2]);
@@ -67,12 +135,12 @@ module bh_model (
                         pedestal_level[2], pedestal[2]);
     endfunction
 
-    // Charge of VHOLD over Csum at 0.90 V, integrated from 0 to v by Simpson's rule
+    // Charge of VHOLD over Csum at the middle level, integrated from 0 to v by Simpson's rule
     function automatic real held_charge(input real v);
         return v / 6.0 * (csum_ratio(0.0) + 4.0 * csum_ratio(v / 2.0) + csum_ratio(v));
     endfunction
 
-    // Plate charge over Csum at 0.90 V for one plate state
+    // Plate charge over Csum at the middle level for one plate state
     function automatic real plate_charge(input logic [3:0] coarse, input logic [5:0] fine);
         real total;
         total = 0.0;
@@ -99,7 +167,7 @@ module bh_model (
     // Load the parameters named by +params=FILE
     initial begin
         integer file, count;
-        string line, name;
+        string line, name, number;
         real value;
         if (!$value$plusargs("params=%s", path)) begin
             $display("model: failed: no +params=FILE given");
@@ -112,20 +180,31 @@ module bh_model (
         end
         stored = 0;
         while ($fgets(line, file) > 0) begin
-            if (line.len() > 1 && line.substr(0, 0) != "#") begin
-                count = $sscanf(line, "%s %f", name, value);
-                if (count != 2) begin
-                    $display("model: failed: unreadable line in %s: %s", path, line);
-                    $fatal(1);
-                end
-                if (stored == ROOM) begin
-                    $display("model: failed: more than %0d parameters in %s", ROOM, path);
-                    $fatal(1);
-                end
-                names[stored] = name;
-                numbers[stored] = value;
-                stored++;
+            count = split(line);
+            name = words[0];
+            number = words[1];
+            if (count == 0 || name[0] == "#")
+                continue;
+
+            // Refuse anything but a name and one number, and a name given twice
+            if (count != 2 || !is_name(name) || !is_number(number)) begin
+                $display("model: failed: line in %s is not a name and one number: %s", path,
+                         line);
+                $fatal(1);
             end
+            for (int i = 0; i < stored; i++)
+                if (names[i] == name) begin
+                    $display("model: failed: parameter %s is given twice in %s", name, path);
+                    $fatal(1);
+                end
+            if (stored == ROOM) begin
+                $display("model: failed: more than %0d parameters in %s", ROOM, path);
+                $fatal(1);
+            end
+            void'($sscanf(number, "%f", value));
+            names[stored] = name;
+            numbers[stored] = value;
+            stored++;
         end
         $fclose(file);
 
@@ -136,14 +215,12 @@ module bh_model (
             share_coarse[k] = setting($sformatf("share_c%0d", k));
         for (int k = 0; k < 6; k++)
             share_fine[k] = setting($sformatf("share_f%0d", k));
-        level = '{0.76, 0.90, 1.04};
-        fine_share[0] = setting("fine_share_076");
-        fine_share[1] = setting("fine_share_090");
-        fine_share[2] = setting("fine_share_104");
-        pedestal_level = '{0.74, 0.90, 1.06};
-        pedestal[0] = setting("pedestal_074");
-        pedestal[1] = setting("pedestal_090");
-        pedestal[2] = setting("pedestal_106");
+        for (int i = 0; i < 3; i++) begin
+            level[i] = setting($sformatf("fine_level%0d", i));
+            fine_share[i] = setting($sformatf("fine_share%0d", i));
+            pedestal_level[i] = setting($sformatf("pedestal_level%0d", i));
+            pedestal[i] = setting($sformatf("pedestal%0d", i));
+        end
         noise_rms = setting("noise_rms");
         if ($test$plusargs("noiseless"))
             noise_rms = 0.0;

@@ -24,6 +24,7 @@ module bh_model_tb;
     logic [10:0] tbl_data;
     real         vin = 0.74;
     integer      rows [0:15][0:63];
+    real         held [0:15][0:63];
     integer      row_number, cycles;
     string       row_text;
 
@@ -43,10 +44,11 @@ module bh_model_tb;
         #5;
     end
 
-    // Keep every code decided in a hold, by its plate state
+    // Keep every code decided in a hold and its held value, by plate state
     always @(posedge ck_cmp)
         if (busy && !trk_en) begin
             #1 rows[c][f] = code;
+            held[c][f] = channel.vhold;
         end
 
     initial begin
@@ -87,6 +89,10 @@ module bh_model_tb;
             for (int w = 0; w < 64; w++)
                 row_text = {row_text, $sformatf(" %0d", rows[r][w])};
             $display("model: row %0d:%s", r, row_text);
+            row_text = "";
+            for (int w = 0; w < 64; w++)
+                row_text = {row_text, $sformatf(" %.9e", held[r][w])};
+            $display("model: held %0d:%s", r, row_text);
         end
         for (int j = 1; j <= 15; j++) begin
             tbl_addr = 4'(j);

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from bolsterhold import channel
+from bolsterhold.ngspice import SimulationError, run_ngspice
 from bolsterhold.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -248,15 +249,15 @@ def test_the_plain_header_follows_the_process():
 def test_a_made_up_trip_bench_runs_and_a_broken_one_fails(tmp_path):
     includes = [CASES / "trip_header.spice"]
     deck = channel.trip_deck((CASES / "trip_made_up.sp").read_text(), includes)
-    log = channel.run_ngspice(deck, tmp_path, "trip", ("trip:",))
+    log = run_ngspice(deck, tmp_path, "trip", ("trip:",))
     trips = channel.read_trips(log, {1: 16, 2: 17})
     assert trips == {1: 760.0, 2: 780.0, 3: 801.0}
     figures = channel.width_figures({1: 16, 2: 17}, 1.25, trips)
     assert figures["width_error_lsb"] == pytest.approx((17 * 1.25 - 21.0) / 20.0)
 
     deck = channel.trip_deck((CASES / "trip_broken.sp").read_text(), includes)
-    with pytest.raises(channel.ChannelError):
-        channel.run_ngspice(deck, tmp_path, "broken", ("trip:",))
+    with pytest.raises(SimulationError):
+        run_ngspice(deck, tmp_path, "broken", ("trip:",))
 
 
 # ---- d_cosim path --------------------------------------------------------------------------
@@ -288,7 +289,7 @@ def test_the_sequencer_runs_in_a_mixed_case_folder(tmp_path):
     folder = tmp_path / "Run_SS_1.62V_125C_row15"
     folder.mkdir()
     vvp = channel.build_cosim(folder)
-    log = channel.run_ngspice(sequencer_deck(str(vvp)), folder, "sequencer", ("sequencer:",))
+    log = run_ngspice(sequencer_deck(str(vvp)), folder, "sequencer", ("sequencer:",))
     assert "sequencer: trk_high = 1.8" in log
 
 
@@ -296,13 +297,13 @@ def test_an_absolute_mixed_case_sequencer_path_fails_the_run(tmp_path):
     folder = tmp_path / "Run_TT"
     folder.mkdir()
     vvp = channel.build_cosim(folder)
-    with pytest.raises(channel.ChannelError):
-        channel.run_ngspice(sequencer_deck(str(folder / vvp)), folder, "sequencer",
+    with pytest.raises(SimulationError):
+        run_ngspice(sequencer_deck(str(folder / vvp)), folder, "sequencer",
                             ("sequencer:",), seconds=30)
 
 
 def test_a_run_that_hangs_is_killed_and_fails(tmp_path):
     deck = (CASES / "trip_made_up.sp").read_text().splitlines()
     hung = "\n".join([deck[0], ".control", "shell sleep 30", ".endc", ".end"]) + "\n"
-    with pytest.raises(channel.ChannelError, match="timed out"):
-        channel.run_ngspice(hung, tmp_path, "hung", ("hung:",), seconds=2)
+    with pytest.raises(SimulationError, match="timed out"):
+        run_ngspice(hung, tmp_path, "hung", ("hung:",), seconds=2)

@@ -197,8 +197,8 @@ def ac_figures(base=1e-5):
         figures[f"ac_v{bit}"] = base + 0.0258 * (1 << k)
     for k, bit in enumerate(model.FINE_BITS):
         figures[f"ac_v{bit}"] = base + 0.00123 * (1 << k)
-    for level in model.HELD_LEVELS:
-        figures[f"ac_fine_{level:g}"] = base + 0.0775
+    for i in range(model.LEVELS):
+        figures[f"ac_fine{i}"] = base + 0.0775 + 0.0001 * i
     return figures
 
 
@@ -206,7 +206,7 @@ def test_each_share_is_taken_against_the_run_with_all_bits_low():
     shares, fine = model.array_shares(ac_figures())
     assert shares["c3"] == pytest.approx(0.2064)
     assert shares["f0"] == pytest.approx(0.00123)
-    assert fine[0.76] == pytest.approx(0.0775)
+    assert fine == pytest.approx([0.0775, 0.0776, 0.0777])
 
 
 def test_a_share_outside_0_to_1_fails():
@@ -235,14 +235,26 @@ def test_a_missing_parameter_fails():
         model.read_parameters(text)
 
 
-def test_a_garbled_or_repeated_parameter_fails():
-    text = PARAMETERS.read_text()
-    with pytest.raises(ModelError, match="not a number"):
-        model.read_parameters(text.replace("noise_rms ", "noise_rms x", 1))
+GARBLED = ["share_f5 3.93O2e-02", "trip5 8,386e-01", "trip5 0.84 0.85", "trip5", "Trip5 0.84",
+           "trip5 .e3", "trip5 1e", "trip5 1_0", "trip5 nan", "trip5 inf", "trip5 0x1p-3"]
+
+
+@pytest.mark.parametrize("line", GARBLED)
+def test_a_garbled_parameter_fails(line):
+    text = "\n".join(line if old.startswith("trip5 ") else old
+                     for old in PARAMETERS.read_text().splitlines())
+    with pytest.raises(ModelError, match="not a name and one number"):
+        model.read_parameters(text)
+
+
+def test_a_repeated_parameter_fails():
     with pytest.raises(ModelError, match="given twice"):
-        model.read_parameters(text + "trip1 0.76\n")
-    with pytest.raises(ModelError, match="name value"):
-        model.read_parameters(text + "trip1\n")
+        model.read_parameters(PARAMETERS.read_text() + "trip1 0.76\n")
+
+
+def test_the_reader_takes_every_plain_number_form():
+    text = PARAMETERS.read_text().replace("trip5 8.406439798e-01", "trip5 +.8406E0")
+    assert model.read_parameters(text)["trip5"] == pytest.approx(0.8406)
 
 
 def test_a_parameter_without_a_value_is_not_written(tmp_path):
@@ -258,8 +270,8 @@ def flat_values(pedestal=0.0):
     values = model.read_parameters(PARAMETERS.read_text())
     for k in range(1, 16):
         values[f"trip{k}"] = NOMINAL[k]
-    for level in model.PEDESTAL_LEVELS:
-        values[f"pedestal_{round(level * 100):03d}"] = pedestal
+    for i in range(model.LEVELS):
+        values[f"pedestal{i}"] = pedestal
     return values
 
 
@@ -283,8 +295,8 @@ def test_a_comparator_that_trips_below_its_neighbour_swaps_two_levels():
 def test_a_sloped_pedestal_is_solved_at_the_input():
     values = flat_values()
     # pedestal 0.01 * (vin - 0.9): the level satisfies vin + 0.01 (vin - 0.9) = trip
-    for level in model.PEDESTAL_LEVELS:
-        values[f"pedestal_{round(level * 100):03d}"] = 0.01 * (level - 0.9)
+    for i in range(model.LEVELS):
+        values[f"pedestal{i}"] = 0.01 * (values[f"pedestal_level{i}"] - 0.9)
     levels = model.true_levels(values)
     assert levels[0] == pytest.approx((NOMINAL[1] + 0.009) / 1.01, abs=1e-9)
 
@@ -318,9 +330,11 @@ def test_the_worst_error_is_the_largest_magnitude_in_either_order():
 
 def test_the_fine_span_takes_the_smallest_level():
     values = flat_values()
-    values["fine_share_076"] = 0.070
-    values["fine_share_090"] = 0.0775
-    values["fine_share_104"] = 0.0780
+    values["fine_share0"] = 0.0775
+    values["fine_share1"] = 0.070
+    values["fine_share2"] = 0.0780
+    assert model.fine_span_lsb(values) == pytest.approx(0.070 * values["vrefh"] / 0.02)
+    values["fine_share0"], values["fine_share1"] = 0.070, 0.0775
     assert model.fine_span_lsb(values) == pytest.approx(0.070 * values["vrefh"] / 0.02)
 
 
@@ -380,12 +394,15 @@ def test_the_noiseless_model_row_follows_its_trips(tmp_path):
     values["noise_rms"] = 0.0
     for k, bit in enumerate(model.FINE_BITS):
         values[f"share_{bit}"] = step * (1 << k) / values["vrefh"]
-    for level in model.HELD_LEVELS:
-        values[f"fine_share_{round(level * 100):03d}"] = step * 63 / values["vrefh"]
+    for i in range(model.LEVELS):
+        values[f"fine_share{i}"] = step * 63 / values["vrefh"]
     path = tmp_path / "params.txt"
     model.write_parameters(path, values, [])
     output = model.run_model(compiled(tmp_path), path, 1, row=0, noiseless=True)
     (codes,), _, _ = model.read_model_output(output, [0])
+    held = model.read_held(output, 0)
+    assert held[0] == pytest.approx(0.74, abs=1e-9)
+    assert held[63] - held[0] == pytest.approx(63 * step, rel=1e-6)
     # T1 at 0.76 V is 20 mV above the held 0.74 V: 15.4 steps, so 16 positions read code 0
     assert codes.count(0) == 16
     # bin 1 is 20 mV wide: 15 or 16 positions, bin 2 likewise
@@ -407,8 +424,41 @@ def test_a_model_run_with_an_unreadable_file_fails(tmp_path):
         model.run_model(compiled(tmp_path), tmp_path / "absent.txt", 1, row=0)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(PARAMETERS.read_text().replace("trip3 ", "trip3\n", 1))
-    with pytest.raises(ModelError, match="unreadable line"):
+    with pytest.raises(ModelError, match="not a name and one number"):
         model.run_model(compiled(tmp_path), garbled, 1, row=0)
+
+
+@pytest.mark.parametrize("line", GARBLED[:7])
+def test_the_model_refuses_a_garbled_parameter(tmp_path, line):
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(line if old.startswith("trip5 ") else old
+                              for old in PARAMETERS.read_text().splitlines()) + "\n")
+    with pytest.raises(ModelError, match="not a name and one number"):
+        model.run_model(compiled(tmp_path), path, 1, row=0)
+
+
+def test_the_model_refuses_a_repeated_parameter(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text(PARAMETERS.read_text() + "trip5 0.84\n")
+    with pytest.raises(ModelError, match="given twice"):
+        model.run_model(compiled(tmp_path), path, 1, row=0)
+
+
+def test_the_model_takes_its_levels_from_the_file(tmp_path):
+    values = flat_values(0.0)
+    values["noise_rms"] = 0.0
+    for i in range(model.LEVELS):
+        values[f"pedestal_level{i}"] = 0.70 + 0.1 * i
+        values[f"pedestal{i}"] = 0.002
+    path = tmp_path / "params.txt"
+    model.write_parameters(path, values, [])
+    held = model.read_held(model.run_model(compiled(tmp_path), path, 1, row=0, noiseless=True), 0)
+    assert held[0] == pytest.approx(0.742, abs=1e-9)
+    values["pedestal1"] = 0.004
+    model.write_parameters(path, values, [])
+    held = model.read_held(model.run_model(compiled(tmp_path), path, 1, row=0, noiseless=True), 0)
+    # parabola through (0.70, 2), (0.80, 4), (0.90, 2) mV at 0.74 V
+    assert held[0] == pytest.approx(0.74 + 0.002 + 0.002 * (1 - (0.06 / 0.1) ** 2), abs=1e-9)
 
 
 def test_the_model_noise_is_seeded(tmp_path):
@@ -428,30 +478,110 @@ def test_the_model_noise_is_seeded(tmp_path):
 
 def test_the_agreement_is_the_largest_width_difference_in_either_order():
     channel = {1: 15, 2: 16, 3: 14}
-    assert model.width_agreement({1: 15, 2: 18, 3: 13}, channel, 1.2) == pytest.approx(2.4)
-    assert model.width_agreement({1: 13, 2: 16, 3: 15}, channel, 1.2) == pytest.approx(2.4)
-    assert model.width_agreement(channel, channel, 1.2) == 0
+    assert model.width_agreement({1: 15, 2: 18, 3: 13}, channel, 1.2, 1.2) == pytest.approx(2.4)
+    assert model.width_agreement({1: 13, 2: 16, 3: 15}, channel, 1.2, 1.2) == pytest.approx(2.4)
+    assert model.width_agreement(channel, channel, 1.2, 1.2) == 0
+    # each side in its own steps: 16 x 1.3 against 16 x 1.2
+    assert model.width_agreement(channel, channel, 1.3, 1.2) == pytest.approx(1.6)
+    assert model.width_agreement(channel, channel, 1.2, 1.3) == pytest.approx(1.6)
 
 
 def test_rows_with_different_bins_do_not_agree():
     with pytest.raises(ModelError, match="bins"):
-        model.width_agreement({1: 15, 2: 16}, {1: 15, 2: 16, 3: 14}, 1.2)
+        model.width_agreement({1: 15, 2: 16}, {1: 15, 2: 16, 3: 14}, 1.2, 1.2)
     with pytest.raises(ModelError, match="no whole bin"):
-        model.width_agreement({}, {}, 1.2)
+        model.width_agreement({}, {}, 1.2, 1.2)
 
 
-def test_the_agreement_parameters_take_the_row_step_and_level():
-    trips = {k: 740.0 + 20.0 * k for k in range(1, 16)}
-    values = model.agreement_parameters(trips, 1.3, 0.7415, 1.06, 0.74)
-    assert values["share_f5"] == pytest.approx(32 * 0.0013 / 1.06)
-    assert values["fine_share_090"] * 1.06 / 63 == pytest.approx(0.0013)
-    assert values["pedestal_074"] == pytest.approx(0.0015)
-    assert values["trip15"] == pytest.approx(1.04)
-    with pytest.raises(ModelError, match="trip point 9"):
-        model.agreement_parameters({k: v for k, v in trips.items() if k != 9}, 1.3, 0.74,
-                                   1.06, 0.74)
+def linear_row(start=0.7415, step=0.0013):
+    return [start + step * w for w in range(64)]
+
+
+def test_a_position_is_interpolated_between_steps():
+    held = linear_row()
+    assert model.position(held, 0.7415 + 0.0013 * 15.5) == pytest.approx(15.5)
+    assert model.position(held, held[0]) == pytest.approx(0.0)
+    assert model.position(held, held[63] + 0.0013) == pytest.approx(64.0)
+    with pytest.raises(ModelError, match="outside"):
+        model.position(held, held[63] + 0.1)
+
+
+def test_the_row_error_is_the_position_difference_in_mv():
+    trips = [0.74 + 0.02 * k for k in range(1, 16)]
+    held = linear_row()
+    errors, worst = model.row_error(held, trips, held, trips, 1.3)
+    assert sorted(errors) == [1, 2, 3, 4]
+    assert worst == 0
+
+    # the model's T2 0.5 mV high and its T3 0.25 mV low, each in either order of the trips
+    shifted = list(trips)
+    shifted[1] += 0.0005
+    shifted[2] -= 0.00025
+    errors, worst = model.row_error(held, trips, held, shifted, 1.3)
+    assert errors[2] == pytest.approx(0.5)
+    assert errors[3] == pytest.approx(-0.25)
+    assert worst == pytest.approx(0.5)
+    errors, worst = model.row_error(held, shifted[::-1], held, trips[::-1], 1.3)
+    assert errors[2] == pytest.approx(-0.5)
+    assert worst == pytest.approx(0.5)
+
+
+def test_a_held_value_error_counts_as_a_row_error():
+    trips = [0.74 + 0.02 * k for k in range(1, 16)]
+    # the model holds 0.3 mV high: every transition comes 0.3 mV early
+    errors, worst = model.row_error(linear_row(), trips, linear_row(0.7418), trips, 1.3)
+    assert all(error == pytest.approx(-0.3) for error in errors.values())
+    assert worst == pytest.approx(0.3)
+    # a model step 2 % small moves the last transition most
+    errors, worst = model.row_error(linear_row(), trips, linear_row(step=0.0013 * 0.98), trips,
+                                    1.3)
+    assert worst == pytest.approx(max(abs(e) for e in errors.values()))
+    assert abs(errors[4]) > abs(errors[1]) > 0
+
+
+def test_the_trips_are_sorted_as_the_ones_counter_needs():
+    trips = [0.74 + 0.02 * k for k in range(1, 16)]
+    swapped = list(trips)
+    swapped[0], swapped[1] = trips[1], trips[0]
+    assert model.row_error(linear_row(), trips, linear_row(), swapped, 1.3)[1] == 0
+
+
+def test_a_transition_in_one_row_alone_is_compared():
+    trips = [0.74 + 0.02 * k for k in range(1, 16)]
+    model_trips = list(trips)
+    model_trips[3] = linear_row()[63] + 0.0004
+    # the channel row contains T4 at 0.82 V, the model's lies 0.3 step past its end
+    errors, worst = model.row_error(linear_row(), trips, linear_row(), model_trips, 1.3)
+    assert errors[4] == pytest.approx((63 + 0.0004 / 0.0013 - (0.82 - 0.7415) / 0.0013) * 1.3)
+    assert worst == pytest.approx(errors[4])
+
+
+def test_a_row_error_needs_whole_rising_rows_and_every_trip():
+    trips = [0.74 + 0.02 * k for k in range(1, 16)]
+    held = linear_row()
+    falling = list(held)
+    falling[10] = falling[9]
+    with pytest.raises(ModelError, match="does not rise"):
+        model.row_error(falling, trips, held, trips, 1.3)
+    with pytest.raises(ModelError, match="15 trip points"):
+        model.row_error(held, trips[:14], held, trips, 1.3)
+    with pytest.raises(ModelError, match="not numeric"):
+        model.row_error(held, trips, held[:10] + [math.nan] + held[11:], trips, 1.3)
+    with pytest.raises(ModelError, match="contains a transition"):
+        model.row_error(held, [1.5] * 15, held, [1.5] * 15, 1.3)
     with pytest.raises(ModelError, match="not positive"):
-        model.agreement_parameters(trips, -1.3, 0.74, 1.06, 0.74)
+        model.row_error(held, trips, held, trips, 0.0)
+
+
+def test_the_held_values_are_read_by_row():
+    output = "model: held 3: " + " ".join(f"{v:.9e}" for v in linear_row()) + "\n"
+    assert model.read_held(output, 3) == pytest.approx(linear_row())
+    with pytest.raises(ModelError, match="no held values of row 0"):
+        model.read_held(output, 0)
+    with pytest.raises(ModelError, match="printed 63"):
+        model.read_held("model: held 3: " + " ".join(["0.7"] * 63) + "\n", 3)
+    with pytest.raises(ModelError, match="not numeric"):
+        model.read_held("model: held 3: " + " ".join(["0.7"] * 63 + ["x"]) + "\n", 3)
 
 
 # ---- the command ------------------------------------------------------------------------------
@@ -475,6 +605,26 @@ def test_bad_arguments_are_refused_before_anything_runs(arguments, message, caps
     assert not (tmp_path / "run").exists()
 
 
+def test_a_garbled_or_missing_parameter_file_is_refused_before_anything_runs(capsys, tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(PARAMETERS.read_text().replace("share_f5 3.830672840e-02",
+                                                      "share_f5 3.83O672840e-02"))
+    assert cal_model.main(["--params", str(garbled), "--out", str(tmp_path / "run")]) == 1
+    assert "not a name and one number" in capsys.readouterr().err
+    assert cal_model.main(["--params", str(tmp_path / "absent.txt"),
+                           "--out", str(tmp_path / "run")]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_a_given_parameter_file_is_calibrated(capsys, tmp_path):
+    assert cal_model.main(["--params", str(PARAMETERS), "--seed", "3",
+                           "--out", str(tmp_path / "run")]) == 0
+    printed = capsys.readouterr().out
+    assert "reading the parameters from" in printed
+    assert "cal_error_lsb = " in printed
+
+
 def test_signoff_without_its_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
@@ -487,9 +637,16 @@ def test_signoff_without_its_environment_fails(monkeypatch, capsys):
 def parameter_log(noise_om=0.59):
     lines = [threshold_log(all_thresholds())]
     lines += [f"{name} = {value}" for name, value in ac_figures().items()]
-    lines += ["held_074_v = 0.7418", "held_090_v = 0.9014", "held_106_v = 1.0606",
+    lines += ["fine_level0_v = 0.76", "fine_level1_v = 0.9", "fine_level2_v = 1.04",
+              "input0_v = 0.74", "input1_v = 0.9", "input2_v = 1.06",
+              "held0_v = 0.7418", "held1_v = 0.9014", "held2_v = 1.0606",
               "noise_out_v = 0.0036", "noise_op_op_v = 0.60", f"noise_op_om_v = {noise_om}"]
+    lines += [f"inn_pedestal{k}_v = {inn(k)}" for k in range(1, 16)]
     return "\n".join(lines) + "\n"
+
+
+def inn(k):
+    return 0.0001 * (k - 8)
 
 
 def test_a_parameter_run_gives_every_parameter():
@@ -498,8 +655,32 @@ def test_a_parameter_run_gives_every_parameter():
                               1.06, 0.74)
     assert set(model.PARAMETER_NAMES) <= set(values)
     assert values["noise_rms"] == pytest.approx(0.0036 / 8.0)
-    assert values["pedestal_074"] == pytest.approx(0.0018)
+    assert values["pedestal0"] == pytest.approx(0.0018)
+    assert values["pedestal_level2"] == pytest.approx(1.06)
+    assert values["fine_level1"] == pytest.approx(0.9)
     assert values["trip8"] == pytest.approx(0.90, abs=1e-7)
+    # each trip moves by its own INN pedestal, with its sign
+    assert values["trip1"] == pytest.approx(NOMINAL[1] - 0.0007, abs=1e-7)
+    assert values["trip15"] == pytest.approx(NOMINAL[15] + 0.0007, abs=1e-7)
+
+
+def test_a_missing_or_wild_inn_pedestal_fails():
+    inputs = ramp()
+    sweep = sweep_text(inputs, linear_outputs(inputs, NOMINAL))
+    log = parameter_log().replace("inn_pedestal9_v = 0.0001\n", "")
+    with pytest.raises(Exception, match="inn_pedestal9"):
+        model.parameters(log, sweep, 1.06, 0.74)
+    log = parameter_log().replace("inn_pedestal9_v = 0.0001", "inn_pedestal9_v = 0.5")
+    with pytest.raises(ModelError, match="comparator 9"):
+        model.parameters(log, sweep, 1.06, 0.74)
+
+
+def test_levels_that_do_not_rise_fail():
+    inputs = ramp()
+    sweep = sweep_text(inputs, linear_outputs(inputs, NOMINAL))
+    log = parameter_log().replace("input2_v = 1.06", "input2_v = 0.9")
+    with pytest.raises(ModelError, match="do not rise"):
+        model.parameters(log, sweep, 1.06, 0.74)
 
 
 def test_a_false_operating_point_in_the_noise_run_fails():

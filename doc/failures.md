@@ -430,6 +430,27 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
   units and moved cal_error only to 0.244 LSB, because the count-based estimate absorbs a moved
   group. The fault leaves a group on VSS instead, which model_fine_span catches at 3.52 LSB.
 
+## Model against the channel on its own parameters
+
+The agreement model first took its fine step and held level from the channel run itself, so it
+never tested the parameters that cal_error uses. It now runs on the parameter bench's figures,
+made on the channel's netlist at the same corner without mismatch, and model_row_error compares
+the transition positions of the two rows. The first run (`signoff sim signoff/bolsterhold.toml
+channel --corner tt`, extracted core) gave model_row_error 0.42 mV against 0.3 mV, every
+transition of the model early. Two causes were found:
+
+- The parameter bench took each trip with INN on its ladder tap, while the flash decides against
+  an INN sampled with its own pedestal. The bench now samples the taps with the channel's tap
+  clock in its switch-and-hold run and moves each trip by its INN pedestal. The model's trips
+  then lie within 0.21 mV of the trip bench's at tt, against +0.32 mV at T1 and -0.91 mV at T15
+  before.
+- The model held 0.30 mV higher than the channel at every step of the row. Every leaf bench puts
+  a 20 fF wire estimate on VIN, and bh_channel had none; that capacitor takes the switch's charge
+  differently and raises the pedestal from 0.85 to 1.09 mV (the parameter bench's transient alone,
+  with and without it). bh_channel now carries the same estimate.
+
+The rerun gave model_row_error 0.126 mV and model_agreement 1.29 mV at tt.
+
 ## Bench run times
 
 - ngspice lowers trtol to 1 in a deck with XSPICE devices, so the channel took small steps;
