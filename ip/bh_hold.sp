@@ -106,13 +106,13 @@ Xc3_6 VHOLD PC3 bh_hold_u8
 * stay under about 0.15 ns.
 Xdf0 F0 PF0 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 1 unit: minimum, 0.01 mV at ss_cold
 Xdf1 F1 PF1 VREFH VDD VSS bh_hold_drive wn=0.42 wp=0.84 wi=0.42 $ 2 units: minimum
-Xdf2 F2 PF2 VREFH VDD VSS bh_hold_drive wn=0.42 wp=1.2 wi=0.42 $ 4 units: 68 fF of wire on PF2
+Xdf2 F2 PF2 VREFH VDD VSS bh_hold_drive wn=0.42 wp=1.2 wi=0.42 $ 4 units: 77.0 fF of wire on PF2
 Xdf3 F3 PF3 VREFH VDD VSS bh_hold_drive wn=0.42 wp=2 wi=0.42 $ 8 units: pull-up with the MIM
 Xdf4 F4 PF4 VREFH VDD VSS bh_hold_drive wn=0.6 wp=4 wi=0.42 $ 16 units: pull-up with the MIM
 Xdf5 F5 PF5 VREFH VDD VSS bh_hold_drive wn=1.2 wp=6 wi=0.42 $ 32 units: pull-down for a 0.03 mV fall at 0.42 um
 Xdc0 C0 PC0 VREFH VDD VSS bh_hold_drive wn=3 wp=20 wi=0.84 $ 21 units: rises as the fine bits fall, so wider than its MIM asks
 Xdc1 C1 PC1 VREFH VDD VSS bh_hold_drive wn=2 wp=24 wi=0.84 $ 42 units: pull-up with the MIM
 Xdc2 C2 PC2 VREFH VDD VSS bh_hold_drive wn=4 wp=40 wi=1 $ 84 units: pull-up with the MIM
-Xdc3 C3 PC3 VREFH VDD VSS bh_hold_drive wn=8 wp=80 wi=1.5 $ 168 units: pull-up with the MIM, 440 fF of wire
+Xdc3 C3 PC3 VREFH VDD VSS bh_hold_drive wn=8 wp=80 wi=1.5 $ 168 units: pull-up with the MIM, 504.6 fF of wire
 
 .ends bh_hold
