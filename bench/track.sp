@@ -214,15 +214,6 @@ let body = vecmin(window * (0 - (v(vin) + v(vhold) - abs(v(vin) - v(vhold))) / 2
 echo "stress of XMsw: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(vdd)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(vdd) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(vdd) + v(xsw.boost) + abs(v(vdd) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMtop: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.trkbd) - v(xsw.bottom)))
 let pair2 = vecmax(window * abs(v(xsw.trkbd) - 0))
 let pair3 = vecmax(window * abs(v(xsw.bottom) - 0))
@@ -232,15 +223,6 @@ let body = vecmin(window * (0 - (v(xsw.bottom) + 0 - abs(v(xsw.bottom) - 0)) / 2
 echo "stress of XMbot: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.pgate) - v(xsw.gate)))
-let pair2 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.gate) + v(xsw.boost) + abs(v(xsw.gate) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMconn: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
 let pair2 = vecmax(window * abs(v(xsw.gate) - v(vin)))
 let pair3 = vecmax(window * abs(v(xsw.bottom) - v(vin)))
@@ -248,15 +230,6 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * (0 - (v(xsw.bottom) + v(vin) - abs(v(xsw.bottom) - v(vin))) / 2))
 echo "stress of XMin: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.pgate) + v(xsw.boost) + abs(v(xsw.pgate) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMpoff: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(trk) - v(xsw.pgate)))
@@ -289,10 +262,10 @@ let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 echo "stress_max_v = $&stress"
 echo "vbs_min_v = $&vbsmin"
 
-* judge the thick-oxide relief device against its own rating
-* The kit rates nfet_g5v0d10v5 at 5 V on the gate and 10.5 V on the drain ("10.5V Vds, 5V Vgs
-* N-type Fet", $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md). The table gives no
-* body rating, so its rows hold all three pairs and the body to the 5 V gate rating.
+* judge the thick-oxide devices against their own rating
+* The kit rates nfet_g5v0d10v5 and pfet_g5v0d10v5 at 5 V on the gate and 10.5 V on the drain
+* ("10.5V Vds, 5V Vgs", $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md). The table
+* gives no body rating, so their rows hold all three pairs and the body to the 5 V gate rating.
 let hvstress = 0
 let hvvbsmin = 0
 let pair1 = vecmax(window * abs(v(vdd) - v(xsw.gate)))
@@ -302,6 +275,33 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * (0 - (v(xsw.gate) + v(xsw.relief) - abs(v(xsw.gate) - v(xsw.relief))) / 2))
 echo "stress of XMrelief: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(vdd)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(vdd) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(vdd) + v(xsw.boost) + abs(v(vdd) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMtop: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.pgate) - v(xsw.gate)))
+let pair2 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.gate) + v(xsw.boost) + abs(v(xsw.gate) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMconn: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.pgate) + v(xsw.boost) + abs(v(xsw.pgate) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMpoff: $&device V, body $&body V"
 let hvstress = (hvstress + device + abs(hvstress - device)) / 2
 let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
 echo "hv_stress_max_v = $&hvstress"

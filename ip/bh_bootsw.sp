@@ -25,15 +25,15 @@ XCcomp VHOLD TRKB sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ pedestal: 14 fF on 
 XCboost BOOST BOTTOM sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ boost: 14 x its load at ff_hot
 
 * charge the boost capacitor to VDD in hold
-XMtop VDD GATE BOOST BOOST sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge: BOOST to VDD within the hold
+XMtop VDD GATE BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ recharge: BOOST to VDD within the hold
 XMbot BOTTOM TRKBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold: BOTTOM within 45 mV of VSS while GATE rises
 
 * place the boost capacitor across gate and input in track
-XMconn GATE PGATE BOOST BOOST sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise: GATE within 1 ns
+XMconn GATE PGATE BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rise: GATE within 1 ns
 XMin BOTTOM GATE VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise: BOTTOM follows VIN in 1 ns
 
 * drive the gate of the connecting PMOS
-XMpoff PGATE GATE BOOST BOOST sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off: weak, loses to XMpon; long against leakage at 125 C
+XMpoff PGATE GATE BOOST BOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off: weak, loses to XMpon
 XMpon PGATE TRK BOTTOM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on: pulls PGATE to BOTTOM at the track start
 XMpkeep PGATE GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keep: PGATE on BOTTOM above VDD less a threshold
 

@@ -55,6 +55,10 @@ FINGER_MAX = 10.0      # tallest output finger, to keep the driver row low
 HV_SD = 0.4            # thick-oxide contacts further from the gate than the thin rule asks
 HVI_ENC = 0.33         # hvi around the thick-oxide diffusion
 HV_GAP = 0.8           # thick-oxide diffusion to any other diffusion
+HV_NWELL_ENC = 0.33    # difftap.17, difftap.19: nwell around thick-oxide pdiff and ntap
+HV_WELL_GAP = 0.8      # difftap.20: thick-oxide diffusion in an n-well to a p-tap, 0.76
+HV_WELL_SPACE = 2.0    # nwell.8: high-voltage n-well to any other n-well
+HVI_SPACE = 0.7        # hvi.2a
 SWITCH_FINGER_MAX = 12.0  # see draw_bootsw
 CH_PITCH = 0.8         # met3 channel tracks, 0.4 wide
 STUB_PITCH = 0.45      # met2 stubs, 0.28 wide
@@ -564,13 +568,17 @@ def draw_bootsw():
         for k in range(count):
             add("mos", gap if k == 0 else (0.4 if hv else DIFF_SPACE), device=d, w=w, hv=hv,
                 implant="psdm" if "pfet" in d["model"] else "nsdm")
+    # A well that holds a thick-oxide PMOS is a high-voltage well: every device in it must be
+    # thick oxide, and it gets the wider enclosures and its own hvi.
     def add_well(well, gap):
+        members = [d for d in mosfets if "pfet" in d["model"] and d["nodes"][3] == well]
+        hv = ["g5v0d10v5" in d["model"] for d in members]
+        assert all(hv) or not any(hv), f"well {well} mixes thin and thick oxide"
         start = len(row)
-        add("tap", gap, net=well, implant="nsdm")
-        for d in mosfets:
-            if "pfet" in d["model"] and d["nodes"][3] == well:
-                add_device(d, DIFF_SPACE)
-        groups.append((well, start, len(row)))
+        add("tap", HV_WELL_GAP if hv[0] and gap else gap, net=well, implant="nsdm")
+        for d in members:
+            add_device(d, 0.4 if hv[0] else DIFF_SPACE)
+        groups.append((well, start, len(row), hv[0]))
     groups = []
     add_well(wells[0], 0)
     add("tap", NWELL_ENC + NWELL_NDIFF + 0.1, net="VSS", implant="psdm")
@@ -579,7 +587,7 @@ def draw_bootsw():
             add_device(d, DIFF_SPACE)
     add("tap", DIFF_SPACE, net="VSS", implant="psdm")
     for d in mosfets:
-        if "g5v0d10v5" in d["model"]:
+        if "nfet_g5v0d10v5" in d["model"]:
             add_device(d, HV_GAP)
     add("tap", HV_GAP, net="VSS", implant="psdm")
     for well in wells[1:]:
@@ -611,15 +619,35 @@ def draw_bootsw():
         hi = item["x1"] + IMPLANT_ENC if k == len(row) - 1 else (item["x1"] + row[k + 1]["x0"]) / 2
         c.box(item["implant"], snap(lo), yt - item["h"] - IMPLANT_ENC, snap(hi), yt + IMPLANT_ENC)
 
-    # Draw the wells and the thick-oxide mark.
-    for well, start, end in groups:
+    # Draw the wells and the thick-oxide marks; join marks closer than their spacing.
+    marks, boxes = [], []
+    for well, start, end, hv_well in groups:
         items = row[start:end]
-        c.box("nwell", items[0]["x0"] - NWELL_ENC, yt - max(i["h"] for i in items) - NWELL_ENC,
-              items[-1]["x1"] + NWELL_ENC, yt + NWELL_ENC)
-    hv = [i for i in row if i["kind"] == "mos" and i["hv"]]
+        enc = HV_NWELL_ENC if hv_well else NWELL_ENC
+        box = (items[0]["x0"] - enc, yt - max(i["h"] for i in items) - enc,
+               items[-1]["x1"] + enc, yt + enc)
+        c.box("nwell", *box)
+        boxes.append((box, hv_well))
+        if hv_well:
+            marks.append((box[0], box[1], box[2], max(box[3], yt + 0.9)))
+    for (a, a_hv), (b, b_hv) in zip(boxes, boxes[1:]):
+        if a_hv or b_hv:
+            assert b[0] - a[2] >= HV_WELL_SPACE - 1e-9, "high-voltage well too close"
+    hv = [i for i in row if i["kind"] == "mos" and i["hv"] and "nfet" in i["device"]["model"]]
     if hv:
-        c.box("hvi", hv[0]["x0"] - HVI_ENC, yt - max(i["h"] for i in hv) - HVI_ENC,
-              hv[-1]["x1"] + HVI_ENC, yt + 0.9)
+        marks.append((hv[0]["x0"] - HVI_ENC, yt - max(i["h"] for i in hv) - HVI_ENC,
+                      hv[-1]["x1"] + HVI_ENC, yt + 0.9))
+    marks.sort()
+    joined = [list(marks[0])] if marks else []
+    for mark in marks[1:]:
+        last = joined[-1]
+        if mark[0] - last[2] < HVI_SPACE:
+            joined[-1] = [min(last[0], mark[0]), min(last[1], mark[1]), max(last[2], mark[2]),
+                          max(last[3], mark[3])]
+        else:
+            joined.append(list(mark))
+    for mark in joined:
+        c.box("hvi", *mark)
 
     # Draw the devices and taps; collect the terminals, gates above and columns below.
     upper, lower = [], []
