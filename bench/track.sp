@@ -151,60 +151,6 @@ let window = time gt 10n
 * judge the 1.8 V devices against 1.98 V
 let stress = 0
 let vbsmin = 0
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
-let pair2 = vecmax(window * abs(v(trk) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkb) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkb) + 0 - abs(v(xsw.trkb) - 0)) / 2))
-echo "stress of XMinvn: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
-let pair2 = vecmax(window * abs(v(trk) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkb) + v(vdd) + abs(v(xsw.trkb) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMinvp: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkd) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkd) + 0 - abs(v(xsw.trkd) - 0)) / 2))
-echo "stress of XMdly1n: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkd) + v(vdd) + abs(v(xsw.trkd) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMdly1p: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
-let pair2 = vecmax(window * abs(v(xsw.trkd) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkbd) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkbd) + 0 - abs(v(xsw.trkbd) - 0)) / 2))
-echo "stress of XMdly2n: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
-let pair2 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkbd) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkbd) + v(vdd) + abs(v(xsw.trkbd) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMdly2p: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.gate) - v(vin)))
 let pair2 = vecmax(window * abs(v(xsw.gate) - v(vhold)))
 let pair3 = vecmax(window * abs(v(vin) - v(vhold)))
@@ -214,15 +160,6 @@ let body = vecmin(window * (0 - (v(vin) + v(vhold) - abs(v(vin) - v(vhold))) / 2
 echo "stress of XMsw: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkbd) - v(xsw.bottom)))
-let pair2 = vecmax(window * abs(v(xsw.trkbd) - 0))
-let pair3 = vecmax(window * abs(v(xsw.bottom) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.bottom) + 0 - abs(v(xsw.bottom) - 0)) / 2))
-echo "stress of XMbot: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
 let pair2 = vecmax(window * abs(v(xsw.gate) - v(vin)))
 let pair3 = vecmax(window * abs(v(xsw.bottom) - v(vin)))
@@ -230,33 +167,6 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * (0 - (v(xsw.bottom) + v(vin) - abs(v(xsw.bottom) - v(vin))) / 2))
 echo "stress of XMin: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(trk) - v(xsw.bottom)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
-echo "stress of XMpon: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
-echo "stress of XMpkeep: $&device V, body $&body V"
-let stress = (stress + device + abs(stress - device)) / 2
-let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.relief)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
-let pair3 = vecmax(window * abs(v(xsw.relief) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.relief) + 0 - abs(v(xsw.relief) - 0)) / 2))
-echo "stress of XMdis: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 echo "stress_max_v = $&stress"
@@ -302,6 +212,96 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * ((v(xsw.pgate) + v(xsw.boost) + abs(v(xsw.pgate) - v(xsw.boost))) / 2 - v(xsw.boost)))
 echo "stress of XMpoff: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
+let pair2 = vecmax(window * abs(v(trk) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkb) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkb) + 0 - abs(v(xsw.trkb) - 0)) / 2))
+echo "stress of XMinvn: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
+let pair2 = vecmax(window * abs(v(trk) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkb) + v(vdd) + abs(v(xsw.trkb) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMinvp: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkd) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkd) + 0 - abs(v(xsw.trkd) - 0)) / 2))
+echo "stress of XMdly1n: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkd) + v(vdd) + abs(v(xsw.trkd) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMdly1p: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
+let pair2 = vecmax(window * abs(v(xsw.trkd) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkbd) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkbd) + 0 - abs(v(xsw.trkbd) - 0)) / 2))
+echo "stress of XMdly2n: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
+let pair2 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkbd) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkbd) + v(vdd) + abs(v(xsw.trkbd) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMdly2p: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkbd) - v(xsw.bottom)))
+let pair2 = vecmax(window * abs(v(xsw.trkbd) - 0))
+let pair3 = vecmax(window * abs(v(xsw.bottom) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.bottom) + 0 - abs(v(xsw.bottom) - 0)) / 2))
+echo "stress of XMbot: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(trk) - v(xsw.bottom)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
+echo "stress of XMpon: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
+echo "stress of XMpkeep: $&device V, body $&body V"
+let hvstress = (hvstress + device + abs(hvstress - device)) / 2
+let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.relief)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
+let pair3 = vecmax(window * abs(v(xsw.relief) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.relief) + 0 - abs(v(xsw.relief) - 0)) / 2))
+echo "stress of XMdis: $&device V, body $&body V"
 let hvstress = (hvstress + device + abs(hvstress - device)) / 2
 let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
 echo "hv_stress_max_v = $&hvstress"

@@ -581,7 +581,8 @@ def draw_bootsw():
         groups.append((well, start, len(row), hv[0]))
     groups = []
     add_well(wells[0], 0)
-    add("tap", NWELL_ENC + NWELL_NDIFF + 0.1, net="VSS", implant="psdm")
+    add("tap", HV_WELL_GAP if groups[0][3] else NWELL_ENC + NWELL_NDIFF + 0.1, net="VSS",
+        implant="psdm")
     for d in mosfets:
         if "nfet_01v8" in d["model"]:
             add_device(d, DIFF_SPACE)
