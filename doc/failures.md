@@ -204,13 +204,52 @@ because the kit's and2_1 output TRK undershoots VSS. Four attempts followed, eac
    on drained the boost capacitor, so the pedestal rose to 5.3 mV and the INN pedestal
    difference to 5.4 mV. Reverted.
 4. XMbot at 4 um and XMdly2p at 0.84 um alone: 2.039 V with every other ff_hot figure met. This
-   is the design now.
+   was the design until the clock path went to thick oxide.
 
 The and2_1 alone, driven as in the bench at ff_hot, undershoots VSS by 51, 17, 5.6 and 1.9 mV
 and overshoots VDD by 74, 19, 6 and 2 mV into loads of 5, 30, 100 and 300 fF, so the inverter
 that takes TRK sees more than 1.98 V for any load the switch can present. The remaining kicks of
-20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail. The row stays
-open at ff_hot with 2.039 V as its best figure, and it is met at tt, ss_cold and ss_hot.
+20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail.
+
+At 1.98 V the limit equals VDD, so no 1.8 V device between a clocked node and a rail can meet it.
+Every device of the clock path and of the boosted well is now a thick-oxide g5v0d10v5 device,
+judged against its 5 V rating by the relief_stress rows, and only XMsw and XMin stay 1.8 V
+devices. These attempts followed (track bench, ff_hot unless named):
+
+5. The boosted-well PMOS alone on thick oxide: 2.035 V (extracted), XMpon the worst at 2.035 V.
+6. The whole clock path on thick oxide at three times the thin widths (schematic): 1.847 V, but
+   the slower TRKB and gate fall gave a pedestal of -4.1 mV, a spread of 0.93 mV and an INN
+   difference of 5.0 mV. The kicks on the thick-oxide nodes grew to 2.11 V.
+7. Wider inverter, XMdis and XMrelief (schematic): spread 0.75 mV. The switch opened halfway up
+   the TRKB edge, and 16 ps earlier at VIN 1.2 V than at 0.6 V, so XCcomp's share reached VHOLD
+   by the input. XCcomp on TRKBD, which rises 0.6 ns after the opening, still gave 0.64 mV,
+   because the body effect cuts the channel charge at a higher VIN.
+8. A 1 x 1 um MIM from GATE to VHOLD (XCfeed) feeds through more at a higher VIN and cancels
+   that slope. With XCcomp at 3.1 x 3.1 um the schematic met every row at the four corners.
+9. The drawn switch then gave switch_ron 163 Ohm at ss_hot, because the thick-oxide devices
+   load GATE and BOTTOM more. A 24 x 24 um boost capacitor gives 143 Ohm.
+
+The extracted track bench now gives these figures:
+
+| Corner | device_stress | relief_stress | pedestal | spread | INN difference | settle |
+|---|---|---|---|---|---|---|
+| tt | 1.908 V | 2.914 V | 1.57 mV | 0.13 mV | 1.68 mV | 0.061 mV |
+| ss_cold | 1.770 V | 2.729 V | 0.83 mV | 0.42 mV | 1.08 mV | 0.320 mV |
+| ss_hot | 1.716 V | 2.660 V | 1.45 mV | 0.23 mV | 1.29 mV | 0.336 mV |
+| ff_hot | 1.874 V | 2.899 V | 0.73 mV | 0.16 mV | 2.13 mV | 0.082 mV |
+
+The thick-oxide devices see 2.02-2.08 V at ff_hot, XMdly1n and XMdly2n the most.
+
+## Boosted well without hvi
+
+BOOST reaches 2.83 V at VIN 1.2 V and 3.41 V at VIN 1.8 V (track bench, tt, extracted), but the
+first drawn switch put its three PMOS on BOOST in a plain n-well of 1.8 V devices. The kit asks
+every n-well above 1.8 V to be enclosed by hvi and spaced 2.0 um from other n-wells, and its
+KLayout deck finds a high-voltage well only by hvi, so the check passed. XMtop, XMconn and XMpoff
+are now pfet_g5v0d10v5, and the layout gives a well of thick-oxide PMOS its own hvi, 0.33 um of
+n-well around its diffusions, 0.8 um to the next p-tap and at least 2.0 um to the next n-well.
+The VDD well of the clock path is drawn the same way. Magic's full DRC style, which checks the
+high-voltage well spacing, and KLayout find no error, and LVS matches.
 
 ## Input charge of the preamplifier pair (R14, R15)
 
