@@ -42,23 +42,23 @@ CW VR VSS 1f
 + VR15 VDD VSS
 
 * resistor string
-XR1 L1 VREFL VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-* value: 580 Ohm, 35 uA; the string must restore 15 kicked INN capacitors within the track
-XR2 L2 L1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR3 L3 L2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR4 L4 L3 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR5 L5 L4 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR6 L6 L5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR7 L7 L6 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR8 L8 L7 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR9 L9 L8 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR10 L10 L9 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR11 L11 L10 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR12 L12 L11 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR13 L13 L12 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR14 L14 L13 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR15 L15 L14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
-XR16 VREFH L15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.8
+XR1 L1 VREFL VSS sky130_fd_pr__res_high_po w=1.41 l=4
+* value: 1.2 kOhm, 17 uA; each INN must recover from the decisions within 0.05 mV in 40 ns
+XR2 L2 L1 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR3 L3 L2 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR4 L4 L3 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR5 L5 L4 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR6 L6 L5 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR7 L7 L6 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR8 L8 L7 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR9 L9 L8 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR10 L10 L9 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR11 L11 L10 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR12 L12 L11 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR13 L13 L12 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR14 L14 L13 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR15 L15 L14 VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XR16 VREFH L15 VSS sky130_fd_pr__res_high_po w=1.41 l=4
 
 * inverted sample clock
 XMIN TSB TS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
