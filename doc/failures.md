@@ -444,3 +444,51 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
   every decision, took 49 s at tt, but the held input remembered the previous decision by about
   50 uV and moved two trips by 0.2 mV; the search keeps one run a step, with the sources
   altered in place.
+
+## Ladder power and tap recovery
+
+The ladder drew 61.8 uW at tt in the power bench (580 Ohm segments, 35 uA), because its
+segments had been cut to restore a 120 mV tap kick from an earlier comparator. With the input
+followers the kick into each INN is about 1 mV, and the part of it that depends on the decisions
+is a few microvolts. The taps bench (bench/taps.sp) flips every decision at samples 5 and 10
+and compares each INN 40 ns after TS rises, one sample after the flip, with the same point once
+the new decisions have repeated. The runs on the schematic with the tap switches unchanged gave:
+
+| Segment (tt) | ss_cold | ss_hot |
+| --- | --- | --- |
+| 576 Ohm (2.85/3.8 um) | 0.010 mV | not run |
+| 2.12 kOhm (1.41/8 um) | 0.066 mV | not run |
+| 1.43 kOhm (1.41/5 um) | 0.010 mV | 0.055 mV |
+| 1.20 kOhm (1.41/4 um) | 0.011 mV | 0.045 mV |
+
+The worst taps are 5 to 8 on the rising flip at ss_hot, where the 0.52 V input step also
+reaches the taps. The residual falls only slowly with the segment there, so the string is not
+the whole of it. The segments are now 1.2 kOhm with the original switches, which keeps the
+charge each switch injects into its INN. Two runs made while a trial bias generator was in
+place (below) are left out of the table: 1.43 kOhm gave 0.028 mV at ss_cold, and 2.12 kOhm
+with switches twice as wide gave 0.030 mV.
+
+With 1.2 kOhm segments the taps bench gives 0.0026, 0.0107, 0.0451 and 0.0013 mV at tt,
+ss_cold, ss_hot and ff_hot (schematic). The power bench at tt with the drawn hold array and
+switch gives 260.0 uW, of which the references take 29.9 uW (17.6 and 12.3 uW).
+
+## Bias generator scaled to its load
+
+The generator draws 23.1 uA at tt (41.6 uW) to put 6.4 uA into five NB units. Scaling it to
+15 uW was tried in scratch copies, with the bias bench at tt on the schematic:
+
+- Every device at 0.4 of its current with its area kept (W down and L up by the square root of
+  2.5), R1 and R2 2.5 times longer and two NB units gave 18.3 uW with a tail of 1.20 uA. With
+  XMP5 widened to 1.02 um the tail read 1.240 uA, bias_startup 0.91 % and bias_loop_settle
+  80 ns at tt, against 0.50 % and 62 ns before. Two NB units carry 2.5 uA into about 1 pF, so
+  the NB pole is 2.5 times slower.
+- The same with the start-up pull-up halved (four 16 um devices) left the tail 87 % short at
+  sample 2 (bias_startup 86.8 %).
+- Halving the loop's own current (L doubled in XMP1, XMP2, MN1, MN2 and R1) gave 15.4 uW,
+  bias_startup 52 % and bias_loop_settle 293 ns, because the mirror gate P is then driven by
+  half the current and carries the same gates.
+
+None met 15 uW with the start-up and the loop settling kept, so the generator is unchanged.
+The output branch wastes most of the current: the PMOS outputs carry 11.3 uA and XMN5 takes
+4.5 uA of it back. A generator that makes its CTAT share without that subtraction, or an NB
+node that needs less than about 50 uS to settle 1 pF within 100 ns, is still needed.
