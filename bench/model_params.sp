@@ -13,32 +13,37 @@ Vplate plate_src 0 {vrefh} ac 1
 Rplate plate_src refp 50
 
 * input through 1 kOhm, the held levels of the pedestal run
-Vin vin_src 0 pwl(0 0.74 60n 0.74 60.2n 0.9 160n 0.9 160.2n 1.06)
+Vin vin_src 0 pwl(0 0.74 160n 0.74 160.2n 0.9 260n 0.9 260.2n 1.06)
 Rin vin_src vin 1k
 Cin vin 0 20f
 * wire estimate: input pin to the switch, about 200 um of met2
 
-* track gating as in the channel: open for the sweep and the .ac, three tracks in the transient
-Vtrk trk_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd} 142.2n 0
-+ 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0)
+* track gating as in the channel: open for the sweep and the .ac, a track every 100 ns in the
+* transient
+Vtrk trk_src 0 pulse(0 {vdd} 2n 200p 200p 39.8n 100n)
 Rtrk trk_src trk_in 50
 Rtrkoff trk_in 0 1meg
 Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
 
 * Tap clock buffered as in the channel. It holds the taps on the ladder for the sweep and the
-* .ac, and follows the track gating in the transient, so that each INN takes its pedestal.
+* .ac, and runs every 100 ns in the transient, so that each INN takes its pedestal.
 Vtapdc tapdc_src 0 {vdd}
 Rtapdc tapdc_src tap_in 50
-Vtapstep tapstep_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd}
-+ 142.2n 0 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0)
+Vtapstep tapstep_src 0 pulse(0 {vdd} 2n 200p 200p 39.8n 100n)
 Rtapstep tapstep_src tap_in 1e12
 Xtapbuf tap_in 0 0 vdd vdd tapclk sky130_fd_sc_hd__clkbuf_4
 Ctapclk tapclk 0 30f
 * wire estimate: tap switch clock along the ladder, about 300 um
 
-* Hold the comparators in reset, as they are when the switch opens.
-Vcmpclk cmpclk_src 0 0
-Rcmpclk cmpclk_src cmpclk 50
+* Comparator clock buffered as in the channel. It holds the comparators in reset for the sweep,
+* the .noise and the .ac, and decides at 52 ns of every 100 ns in the transient.
+Vcmpdc cmpdc_src 0 0
+Rcmpdc cmpdc_src cmp_in 50
+Vcmpstep cmpstep_src 0 pulse(0 {vdd} 52n 200p 200p 44.8n 100n)
+Rcmpstep cmpstep_src cmp_in 1e12
+Xcmpbuf cmp_in 0 0 vdd vdd cmpclk sky130_fd_sc_hd__clkbuf_4
+Ccmpclk cmpclk 0 30f
+* wire estimate: clock spine along 15 comparators, about 300 um
 
 * plate bits through 50 Ohm, all low until the .ac sets them
 Vc0 c0_src 0 0
@@ -295,23 +300,27 @@ alter vf3 dc = 0
 alter vf4 dc = 0
 alter vf5 dc = 0
 
-* Track the three inputs of Vin for 40 ns each and read the held value 6 ns after each opening,
-* with the taps sampled as in the channel.
+* Track for 40 ns every 100 ns and decide at 52 ns, with the taps sampled and the comparators
+* clocked as in the channel. The first sample only starts the clocked circuit: the held value
+* right after the operating point lay 0.2-0.45 mV off the clocked one at 125 C. Then take each of
+* the three inputs of Vin once and read the held value 6 ns after the opening.
 echo "model_params: switch and hold transient"
 alter rlevel = 1e12
 alter vlevel dc = 0.74
 alter rtapdc = 1e12
 alter rtapstep = 50
+alter rcmpdc = 1e12
+alter rcmpstep = 50
 * Tighten the tolerances for this run alone: at the default reltol of 1e-3 the held values
-* came up to 0.8 mV away from a run at reltol 1e-5.
-option reltol=1e-4 vntol=1e-7
-tran 1n 250n 0 5n
-meas tran held0 find v(vhold) at=48n
-meas tran held1 find v(vhold) at=148n
-meas tran held2 find v(vhold) at=248n
-meas tran input0 find v(vin_src) at=40n
-meas tran input1 find v(vin_src) at=140n
-meas tran input2 find v(vin_src) at=240n
+* came up to 0.8 mV away from a run at reltol 1e-5. 3e-4 keeps them within 33 uV of 1e-4.
+option reltol=3e-4 vntol=1e-7
+tran 1n 500n 0 5n
+meas tran held0 find v(vhold) at=148n
+meas tran held1 find v(vhold) at=248n
+meas tran held2 find v(vhold) at=348n
+meas tran input0 find v(vin_src) at=140n
+meas tran input1 find v(vin_src) at=240n
+meas tran input2 find v(vin_src) at=340n
 echo "held0_v = $&held0"
 echo "held1_v = $&held1"
 echo "held2_v = $&held2"
@@ -319,12 +328,16 @@ echo "input0_v = $&input0"
 echo "input1_v = $&input1"
 echo "input2_v = $&input2"
 
-* Take each INN's pedestal in the second track: its value 6 ns after TS falls against its value
-* just before, where the sweep held it.
+* Take each INN 6 ns after TS falls against its tap on the still ladder at the start, where the
+* sweep held it. The decision before a sample kicks the taps, and the slow middle of the string
+* keeps part of it at ss_cold, so the INN is the mean of one sample after every comparator
+* decided low (0.74 V) and one after every comparator decided high (1.06 V), as near its trip a
+* comparator decides either way.
 foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran tap_before find v(vr$tap) at=140n
-  meas tran tap_after find v(vr$tap) at=148n
-  let pedestal = tap_after - tap_before
+  meas tran tap_still find v(xladder.l$tap) at=0
+  meas tran tap_after_low find v(vr$tap) at=248n
+  meas tran tap_after_high find v(vr$tap) at=448n
+  let pedestal = (tap_after_low + tap_after_high) / 2 - tap_still
   echo "inn_pedestal{$tap}_v = $&pedestal"
 end
 echo "model_params: done"

@@ -153,8 +153,10 @@ def channel_deck(includes, vvp, row):
               " t_rise=200p t_fall=200p",
               ""]
 
-    lines += ["* KLU took the 128 cycles about a quarter faster than the default solver",
-              ".option klu",
+    lines += ["* KLU took the 128 cycles about a quarter faster than the default solver. At the",
+              "* default reltol of 1e-3 the held values at ss_hot lay 0.26 mV below a run at 1e-4;",
+              "* 3e-4 comes within 13 uV of it for a tenth more time.",
+              ".option klu reltol=3e-4",
               "",
               ".control",
               "set num_threads=1",
