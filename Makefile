@@ -9,6 +9,11 @@ ROW ?= 0
 SEED ?= 3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
+# bh_seq's clock gate is the kit's own cell, simulated from the kit's functional models
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
 	layout-draw crossings datasheet cal-model
 
@@ -19,7 +24,7 @@ unit:
 
 logic-sim:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv
+	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv $(KIT_CELLS)
 	vvp -n build/logic/bh_seq_tb.vvp
 
 # the logic bench, the reset test and the flow print their figures and exit 0 once they ran;
@@ -27,12 +32,13 @@ logic-sim:
 logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/bh_seq_bench.vvp rtl/bh_seq.sv tests/bh_seq_rows.sv \
-		tests/bh_seq_bench.sv
+		tests/bh_seq_bench.sv $(KIT_CELLS)
 	vvp -n build/logic/bh_seq_bench.vvp
 
 reset-test:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/bh_seq_reset.vvp rtl/bh_seq.sv tests/bh_seq_reset.sv
+	iverilog -g2012 -o build/logic/bh_seq_reset.vvp rtl/bh_seq.sv tests/bh_seq_reset.sv \
+		$(KIT_CELLS)
 	vvp -n build/logic/bh_seq_reset.vvp
 
 flow:

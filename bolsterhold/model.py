@@ -6,7 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from bolsterhold import estimate, measure
+from bolsterhold import estimate, kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSITIONS = estimate.TRANSITIONS
@@ -395,7 +395,12 @@ FAIL_LINE = re.compile(r"^model: fail ([01])\s*$")
 def build_model(folder):
     """Compile the model, its run and bh_seq with Icarus into folder."""
     target = Path(folder) / "model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / s) for s in SOURCES]
+    try:
+        cells = kit.verilog_arguments()
+    except kit.KitError as error:
+        raise ModelError(str(error)) from None
+    command = (["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / s) for s in SOURCES]
+               + cells)
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:

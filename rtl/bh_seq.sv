@@ -21,7 +21,6 @@ module bh_seq (
     output logic [10:0] tbl_data
 );
 
-    localparam logic [1:0] MODE_CONVERT   = 2'd0;
     localparam logic [1:0] MODE_ROW       = 2'd1;
     localparam logic [1:0] MODE_CALIBRATE = 2'd2;
 
@@ -34,8 +33,7 @@ module bh_seq (
     localparam logic [9:0] ONE = 10'd64;
 
     // a load, 12 quotient bits and a store
-    localparam logic [3:0] QUOTIENT_BITS = 4'd12;
-    localparam logic [3:0] DIVIDE_START  = 4'd13;
+    localparam logic [3:0] DIVIDE_START = 4'd13;
 
     typedef enum logic [2:0] {
         PHASE_ROWS,
@@ -75,6 +73,8 @@ module bh_seq (
     logic [15:0] remainder;
     logic [11:0] quotient;
 
+    logic        clock_enable;
+    logic        gated_clk;
     logic        estimating;
     logic        store;
     logic        rotate;
@@ -90,6 +90,13 @@ module bh_seq (
     logic [15:0] divisor;
     logic [16:0] partial;
     logic [27:0] dividend;
+
+    // Gate the clock of every register that need not move while converting
+    // Only ERR, OVR and start_seen keep the free clock. The enable takes start's level, not
+    // its edge, so the edge is judged where the run starts.
+    assign clock_enable = busy || (start && (mode == MODE_ROW || mode == MODE_CALIBRATE));
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clk));
 
     // Join the end levels and the scaled ones
     assign level[1]  = ONE;
@@ -189,14 +196,21 @@ module bh_seq (
     // Try one quotient bit
     assign partial = {remainder, quotient[11]};
 
+    // Keep start for its edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_seen <= 1'b0;
+        else
+            start_seen <= start;
+    end
+
     // Run rows and estimate the table
     // A row is one track sample with the plates at VSS, then 64 holds with c = row and
     // f = 0..63. Start acts on its rising edge, so a start held high runs once. In a
     // calibration each row ends with 14 more track samples, one a bin, while its hits drain
     // into the rings.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_seen   <= 1'b0;
             calibrating  <= 1'b0;
             row          <= '0;
             step         <= '0;
@@ -214,8 +228,6 @@ module bh_seq (
             for (int j = 1; j < 15; j++)
                 bin_value[j] <= 12'(ONE * 10'(j));
         end else begin
-            start_seen <= start;
-
             // Turn the value ring
             if (rotate) begin
                 for (int j = 1; j < 14; j++)
@@ -321,7 +333,7 @@ module bh_seq (
     // last code, so its count never wraps at 64.
     //
     // These registers go without reset because each is written before it is read.
-    always_ff @(posedge clk) begin
+    always_ff @(posedge gated_clk) begin
         if (busy && phase == PHASE_ROWS && calibrating && step != 7'd0) begin
             if (step == 7'd1)
                 first_code <= code;

@@ -15,6 +15,7 @@ module bh_seq_bench;
     localparam int MAX_CYCLES  = 4000;
     localparam int SHOWN       = 12;
     localparam int CONVERT_RANDOM = 200;
+    localparam int ACTIVITY_CYCLES = 400;
     localparam int SEED        = 7;
 
     // busy cycles after the rows: 14 averages and 13 levels of a load, 12 divide steps and a
@@ -206,6 +207,22 @@ module bh_seq_bench;
         check(done && !busy, $sformatf("%s: done %b busy %b after converting", name, done, busy));
     endtask
 
+    // Convert random codes with the last table, writing the activity when +vcd= names a file
+    task automatic convert_activity();
+        string vcd;
+        if (!$value$plusargs("vcd=%s", vcd))
+            return;
+        $display("convert %0d random codes into %s", ACTIVITY_CYCLES, vcd);
+        mode = 2'd0;
+        start = 1'b0;
+        next_cycle();
+        $dumpfile(vcd);
+        $dumpvars(0, dut);
+        for (int n = 0; n < ACTIVITY_CYCLES; n++)
+            check_convert("activity", 4'($urandom(seed) % 16));
+        $dumpflush;
+    endtask
+
     initial begin
         int index;
         int sets;
@@ -237,6 +254,8 @@ module bh_seq_bench;
         $fclose(index);
         check(sets >= 1, "no case sets listed");
         $display("%0d sets", sets);
+
+        convert_activity();
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

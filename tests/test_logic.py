@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from bolsterhold import figures
+from bolsterhold import figures, kit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "bh_seq.sv"
@@ -21,8 +21,8 @@ def broken_copy(folder, patch):
 
 def simulate(folder, sources, names):
     program = folder / "run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources],
-                   check=True, cwd=ROOT)
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources]
+                   + kit.verilog_arguments(), check=True, cwd=ROOT)
     result = subprocess.run(["vvp", "-n", str(program)], check=True, cwd=ROOT,
                             capture_output=True, text=True)
     return figures.read(result.stdout, names)
