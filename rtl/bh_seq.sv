@@ -75,6 +75,11 @@ module bh_seq (
 
     logic        clock_enable;
     logic        gated_clk;
+    logic        plate_clk;
+    logic [3:0]  row_code;
+    logic        track_next;
+    logic [3:0]  coarse_next;
+    logic [5:0]  fine_next;
     logic        estimating;
     logic        store;
     logic        rotate;
@@ -93,10 +98,13 @@ module bh_seq (
 
     // Gate the clock of every register that need not move while converting
     // Only ERR, OVR and start_seen keep the free clock. The enable takes start's level, not
-    // its edge, so the edge is judged where the run starts.
+    // its edge, so the edge is judged where the run starts. trk_en, c and f get a gate of
+    // their own, because trk_en has 5 ns from the edge to CK_TRK and the tree of the other
+    // 420 registers takes 2 ns.
     assign clock_enable = busy || (start && (mode == MODE_ROW || mode == MODE_CALIBRATE));
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clk));
+    sky130_fd_sc_hd__dlclkp_1 plate_gate (.CLK(clk), .GATE(clock_enable), .GCLK(plate_clk));
 
     // Join the end levels and the scaled ones
     assign level[1]  = ONE;
@@ -146,9 +154,12 @@ module bh_seq (
         end
     end
 
+    // Hold the row logic's code at zero while converting, so that only ERR's logic follows CODE
+    assign row_code = busy ? code : 4'd0;
+
     // Read the hits of the code, or of the bin at the head while draining
     always_comb begin
-        hits_address  = (phase == PHASE_DRAIN) ? bin : code;
+        hits_address  = (phase == PHASE_DRAIN) ? bin : row_code;
         selected_hits = '0;
         for (int j = 1; j < 15; j++)
             if (hits_address == 4'(j))
@@ -204,6 +215,30 @@ module bh_seq (
             start_seen <= start;
     end
 
+    // Hold the plates for the steps of a row, and track otherwise
+    always_comb begin
+        track_next  = 1'b1;
+        coarse_next = '0;
+        fine_next   = '0;
+        if (busy && phase == PHASE_ROWS && step != 7'(STEPS)) begin
+            track_next  = 1'b0;
+            coarse_next = row;
+            fine_next   = 6'(step);
+        end
+    end
+
+    always_ff @(posedge plate_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trk_en <= 1'b1;
+            c      <= '0;
+            f      <= '0;
+        end else begin
+            trk_en <= track_next;
+            c      <= coarse_next;
+            f      <= fine_next;
+        end
+    end
+
     // Run rows and estimate the table
     // A row is one track sample with the plates at VSS, then 64 holds with c = row and
     // f = 0..63. Start acts on its rising edge, so a start held high runs once. In a
@@ -218,9 +253,6 @@ module bh_seq (
             busy         <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
-            trk_en       <= 1'b1;
-            c            <= '0;
-            f            <= '0;
             bin          <= '0;
             divide_steps <= '0;
             missing      <= 1'b0;
@@ -236,9 +268,6 @@ module bh_seq (
             end
 
             if (!busy) begin
-                trk_en <= 1'b1;
-                c      <= '0;
-                f      <= '0;
                 if (start && !start_seen &&
                     (mode == MODE_ROW || mode == MODE_CALIBRATE)) begin
                     calibrating <= (mode == MODE_CALIBRATE);
@@ -252,10 +281,7 @@ module bh_seq (
                 end
             end else if (phase == PHASE_ROWS) begin
                 if (step == 7'(STEPS)) begin
-                    trk_en <= 1'b1;
-                    c      <= '0;
-                    f      <= '0;
-                    step   <= '0;
+                    step <= '0;
                     if (calibrating) begin
                         phase <= PHASE_DRAIN;
                         bin   <= 4'd1;
@@ -264,10 +290,7 @@ module bh_seq (
                         done <= 1'b1;
                     end
                 end else begin
-                    trk_en <= 1'b0;
-                    c      <= row;
-                    f      <= step[5:0];
-                    step   <= step + 7'd1;
+                    step <= step + 7'd1;
                 end
             end else if (phase == PHASE_DRAIN) begin
                 // Note a bin that no row covers, then start the next row or the estimation
@@ -336,11 +359,11 @@ module bh_seq (
     always_ff @(posedge gated_clk) begin
         if (busy && phase == PHASE_ROWS && calibrating && step != 7'd0) begin
             if (step == 7'd1)
-                first_code <= code;
+                first_code <= row_code;
             if (step == 7'(STEPS))
-                last_code <= code;
+                last_code <= row_code;
             for (int j = 1; j < 15; j++) begin
-                if (code == 4'(j))
+                if (row_code == 4'(j))
                     hits[j] <= (step == 7'd1) ? 6'd1 : selected_hits + 6'd1;
                 else if (step == 7'd1)
                     hits[j] <= '0;

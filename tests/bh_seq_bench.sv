@@ -207,19 +207,31 @@ module bh_seq_bench;
         check(done && !busy, $sformatf("%s: done %b busy %b after converting", name, done, busy));
     endtask
 
-    // Convert random codes with the last table, writing the activity when +vcd= names a file
+    // Convert with the last table, writing the activity when +vcd= names a file
+    // The codes step up and down across the window, one step a sample, as the channel's
+    // power bench drives its input.
     task automatic convert_activity();
         string vcd;
+        int k;
+        int direction;
         if (!$value$plusargs("vcd=%s", vcd))
             return;
-        $display("convert %0d random codes into %s", ACTIVITY_CYCLES, vcd);
+        $display("convert %0d samples stepping across the window into %s", ACTIVITY_CYCLES,
+                 vcd);
         mode = 2'd0;
         start = 1'b0;
+        source.settling_unknown = 1'b0;
         next_cycle();
         $dumpfile(vcd);
         $dumpvars(0, dut);
-        for (int n = 0; n < ACTIVITY_CYCLES; n++)
-            check_convert("activity", 4'($urandom(seed) % 16));
+        k = 0;
+        direction = 1;
+        for (int n = 0; n < ACTIVITY_CYCLES; n++) begin
+            check_convert("activity", 4'(k));
+            if (k + direction < 0 || k + direction > 15)
+                direction = -direction;
+            k += direction;
+        end
         $dumpflush;
     endtask
 

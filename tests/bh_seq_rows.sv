@@ -21,6 +21,9 @@ module bh_seq_rows (
     logic [11:0] rows [WORDS];
     logic [3:0]  decided;
 
+    // Cleared where the bench writes activity, which must count one edge a changed bit
+    bit          settling_unknown = 1'b1;
+
     initial code = 4'd0;
 
     // Store one code of a row
@@ -31,7 +34,8 @@ module bh_seq_rows (
     // Decide, then let the encoder settle
     always @(negedge clk) begin
         decided = trk_en ? track_code : rows[{c, f}][3:0];
-        code <= #1 'x;
+        if (settling_unknown)
+            code <= #1 'x;
         code <= #(SETTLE_NS) decided;
     end
 
