@@ -54,8 +54,8 @@ logic:
 		|| status=1; \
 	$(PYTHON) -m bolsterhold.figures build/logic/reset-test.log 'unknown_outputs<=0' || status=1; \
 	$(PYTHON) -m bolsterhold.figures build/logic/flow.log 'route_violations<=0' \
-		'setup_slack_ns>=0' 'hold_slack_ns>=0' || status=1; \
-	grep -h -E '^(failures|checks|unknown_outputs|route_violations|setup_slack_ns|hold_slack_ns) = ' \
+		'setup_slack_ns>=0' 'hold_slack_ns>=0' 'clock_gates>=1' 'seq_power_uw<=30' || status=1; \
+	grep -h -E '^(failures|checks|unknown_outputs|route_violations|setup_slack_ns|hold_slack_ns|cells|flip_flops|clock_gates|seq_power_uw) = ' \
 		build/logic/logic-bench.log build/logic/reset-test.log build/logic/flow.log; \
 	if grep -q -E '^(logic-bench|reset-test|flow): exit' build/logic/logic-bench.log \
 		build/logic/reset-test.log build/logic/flow.log; then status=1; fi; \

@@ -31,10 +31,19 @@ export DONT_USE_CELLS += \
 
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Repair at the slow and the fast corner
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Build the clock trees from small buffers, and leave the free clock's latency unmatched to
+# the gated trees' (-no_insertion_delay), because it runs while converting and reaches only
+# ERR, OVR, start_seen and the two clock gates, and the ten delay buffers that matched it
+# took 11 uW there
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+    -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
+
+# Repair at both slow corners and the fast one
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow cold fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
