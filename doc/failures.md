@@ -410,6 +410,30 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
 - OpenROAD matches only `*` and `?` in DONT_USE_CELLS, so bracket patterns that Yosys honoured
   let the resizer place the excluded drive strengths; each is spelled out.
 
+## Sequencer's converting power and output timing
+
+Each figure here comes from the flow bench (`sh flow/run.sh`) on the routed bh_seq, its power at
+tt from the logic bench's CONVERT stretch.
+
+- With every register but ERR, OVR and start_seen behind one sky130_fd_sc_hd__dlclkp, trk_en
+  came from the gated tree, 2.12 ns of clock and 1.38 ns of dfstp_1 at ss_n40C_1v60, and missed
+  its 4 ns budget by 0.32 ns. trk_en, C and F now have a clock gate of their own, and trk_en
+  arrives 3.29 ns after the edge (slack 0.215 ns).
+- report_power with a dump of the RTL gave 311 uW in CONVERT. Only the ports and the gate's pins
+  matched the netlist, so OpenSTA let every other register toggle at its default rate. The flow
+  now runs the logic bench on the routed netlist and reads the activity of every pin.
+- In zero-delay simulation the routed netlist failed 15,971 of the bench's 42,398 checks,
+  because registers at the end of the longer gated tree sampled the new value of registers on
+  the short free tree. With the kit's unit delay on its flip-flops (UNIT_DELAY) every check
+  passes.
+- The bench's code source drives CODE unknown for 14 ns of every sample, so each bit changed
+  four times a sample in the dump and the power read 94 uW. The source keeps CODE known through
+  the activity stretch, which gives 35 uW.
+- The clock tree builder matched the free clock to the gated trees with ten delay buffers,
+  11 uW that run while converting. With -no_insertion_delay and clkbuf_4 and clkbuf_8 only, the
+  converting power is 20.3 uW with the codes stepping across the window (21.2 uW with random
+  codes, a run outside the bench).
+
 ## Model parameter bench
 
 - The first parameter bench took 60 s a run against 15 s: about 13 ms of set-up for each MOS
