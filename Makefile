@@ -10,6 +10,11 @@ SEED ?= 3
 PARAMS ?=
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
+# bh_seq's clock gate is the kit's own cell, simulated from the kit's functional models
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
 	layout-draw crossings datasheet cal-model
 
@@ -20,7 +25,7 @@ unit:
 
 logic-sim:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv
+	iverilog -g2012 -o build/logic/bh_seq_tb.vvp rtl/bh_seq.sv tests/bh_seq_tb.sv $(KIT_CELLS)
 	vvp -n build/logic/bh_seq_tb.vvp
 
 # the logic bench, the reset test and the flow print their figures and exit 0 once they ran;
@@ -28,12 +33,13 @@ logic-sim:
 logic-bench:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/bh_seq_bench.vvp rtl/bh_seq.sv tests/bh_seq_rows.sv \
-		tests/bh_seq_bench.sv
+		tests/bh_seq_bench.sv $(KIT_CELLS)
 	vvp -n build/logic/bh_seq_bench.vvp
 
 reset-test:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/bh_seq_reset.vvp rtl/bh_seq.sv tests/bh_seq_reset.sv
+	iverilog -g2012 -o build/logic/bh_seq_reset.vvp rtl/bh_seq.sv tests/bh_seq_reset.sv \
+		$(KIT_CELLS)
 	vvp -n build/logic/bh_seq_reset.vvp
 
 flow:
@@ -49,8 +55,8 @@ logic:
 		|| status=1; \
 	$(PYTHON) -m bolsterhold.figures build/logic/reset-test.log 'unknown_outputs<=0' || status=1; \
 	$(PYTHON) -m bolsterhold.figures build/logic/flow.log 'route_violations<=0' \
-		'setup_slack_ns>=0' 'hold_slack_ns>=0' || status=1; \
-	grep -h -E '^(failures|checks|unknown_outputs|route_violations|setup_slack_ns|hold_slack_ns) = ' \
+		'setup_slack_ns>=0' 'hold_slack_ns>=0' 'clock_gates>=1' 'seq_power_uw<=30' || status=1; \
+	grep -h -E '^(failures|checks|unknown_outputs|route_violations|setup_slack_ns|hold_slack_ns|cells|flip_flops|clock_gates|seq_power_uw) = ' \
 		build/logic/logic-bench.log build/logic/reset-test.log build/logic/flow.log; \
 	if grep -q -E '^(logic-bench|reset-test|flow): exit' build/logic/logic-bench.log \
 		build/logic/reset-test.log build/logic/flow.log; then status=1; fi; \
