@@ -96,6 +96,35 @@ def corner_table(spec, bench, names):
     return table
 
 
+def model_set_points(spec):
+    """Per corner, T'8 - 8 LSB of every mismatch sample of the model bench."""
+    offsets = {}
+    for corner in CORNERS:
+        folders = sorted((spec / "model").glob(f"{corner}_sample_*"))
+        if not folders:
+            raise DatasheetError(f"the model bench has no samples at {corner}")
+        values = []
+        for folder in folders:
+            figures = {}
+            for log in sorted(folder.glob("*.log")):
+                figures.update(read_figures(read_log(log)))
+            if "t8_offset_lsb" not in figures:
+                raise DatasheetError(f"{folder} prints no t8_offset_lsb")
+            values.append(figures["t8_offset_lsb"])
+        offsets[corner] = values
+    return offsets
+
+
+def spread(values):
+    """Mean, sigma and the largest magnitude of a list of figures."""
+    if not values:
+        raise DatasheetError("no values to summarise")
+    mean = sum(values) / len(values)
+    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5 if len(values) > 1 \
+        else 0.0
+    return mean, sigma, max(abs(v) for v in values)
+
+
 def model_errors(spec):
     """Per corner, the error of T1..T15 in LSB of every mismatch sample of the model bench."""
     errors = {}
@@ -189,6 +218,112 @@ def plot_errors(errors, png, source):
     plt.close(figure)
 
 
+# ---- layout pictures -------------------------------------------------------------------------
+
+CAPM = (89, 44)
+UNIT_PROPERTY = 1
+UNIT_COLOURS = {
+    "PF0": "#c6dbef", "PF1": "#9ecae1", "PF2": "#6baed6", "PF3": "#4292c6", "PF4": "#2171b5",
+    "PF5": "#08306b", "PC0": "#fdd0a2", "PC1": "#fd8d3c", "PC2": "#d94801", "PC3": "#7f2704",
+    "VSS": "#d9d9d9", "DUMMY": "#525252",
+}
+UNIT_NAMES = {"VSS": "Ch", "DUMMY": "dummy"}
+BOOTSW_LAYERS = [((64, 20), "n-well", "#fff2b3"), ((75, 20), "hvi", "#f4a582"),
+                 ((65, 20), "diffusion", "#91cf60"), ((66, 20), "poly", "#d73027"),
+                 ((68, 20), "met1", "#4575b4"), ((69, 20), "met2", "#a6a6ff"),
+                 ((70, 20), "met3", "#b2abd2"), ((89, 44), "MIM", "#8c510a")]
+
+
+def read_units(gds):
+    """Each MIM unit of a drawn array as (net, x0, y0, x1, y1) in um, from its GDS property."""
+    import klayout.db as db
+    if not Path(gds).is_file():
+        raise DatasheetError(f"{gds} is missing; run `make layout-draw` first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    units = []
+    for shape in top.shapes(layout.layer(*CAPM)).each():
+        net = shape.property(UNIT_PROPERTY)
+        if net is None:
+            raise DatasheetError(f"a MIM unit in {gds} names no plate net")
+        box = shape.dbox
+        units.append((str(net), box.left, box.bottom, box.right, box.top))
+    if not units:
+        raise DatasheetError(f"{gds} holds no MIM unit")
+    return units
+
+
+def plot_array(units, png, source):
+    """The hold array's units coloured by bit, with a legend."""
+    from matplotlib.patches import Patch, Rectangle
+    plt = pyplot()
+    unknown = sorted({net for net, *_ in units} - set(UNIT_COLOURS))
+    if unknown:
+        raise DatasheetError("units of unknown nets: " + ", ".join(unknown))
+    figure, axes = plt.subplots(figsize=(5.2, 5.6))
+
+    # Draw each unit over its whole site of the grid, since a unit is small beside its wires
+    def pitch(values):
+        steps = sorted({round(b - a, 3) for a, b in zip(values, values[1:]) if b - a > 0.01})
+        return steps[0] if steps else 1.0
+    centres_x = sorted({round((unit[1] + unit[3]) / 2, 3) for unit in units})
+    centres_y = sorted({round((unit[2] + unit[4]) / 2, 3) for unit in units})
+    width, height = 0.85 * pitch(centres_x), 0.85 * pitch(centres_y)
+    for net, x0, y0, x1, y1 in units:
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        axes.add_patch(Rectangle((x - width / 2, y - height / 2), width, height,
+                                 color=UNIT_COLOURS[net], linewidth=0))
+    xs = [x for unit in units for x in (unit[1], unit[3])]
+    ys = [y for unit in units for y in (unit[2], unit[4])]
+    axes.set_xlim(min(xs) - 2, max(xs) + 2)
+    axes.set_ylim(min(ys) - 2, max(ys) + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    counts = {net: sum(1 for unit in units if unit[0] == net) for net in UNIT_COLOURS}
+    handles = [Patch(color=colour, label=f"{UNIT_NAMES.get(net, net)} ({counts[net]})")
+               for net, colour in UNIT_COLOURS.items() if counts[net]]
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
+    axes.set_title(f"bh_hold MIM units by bit ({source})")
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def plot_cell(gds, png, layers, title):
+    """A drawn cell's main layers, filled and half transparent."""
+    import klayout.db as db
+    from matplotlib.patches import Patch, Polygon
+    if not Path(gds).is_file():
+        raise DatasheetError(f"{gds} is missing; run `make layout-draw` first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6.0, 5.6))
+    for (number, datatype), _, colour in layers:
+        region = db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+        for polygon in region.each():
+            points = [(p.x * layout.dbu, p.y * layout.dbu) for p in polygon.to_simple_polygon()
+                      .each_point()]
+            axes.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor=colour,
+                                   alpha=0.55, linewidth=0.3))
+    box = top.dbbox()
+    axes.set_xlim(box.left - 1, box.right + 1)
+    axes.set_ylim(box.bottom - 1, box.top + 1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.legend(handles=[Patch(color=colour, alpha=0.55, label=name)
+                         for _, name, colour in layers],
+                loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 # ---- the document ---------------------------------------------------------------------------
 
 def drawn_areas(build):
@@ -262,7 +397,8 @@ MAIN_ROWS = [
 ]
 
 
-def write_markdown(path, run, report, channel_table, power, areas, pictures):
+def write_markdown(path, run, report, channel_table, power, areas, pictures, sequencer_uw,
+                   set_points):
     lines = [
         "# bolsterhold datasheet",
         "",
@@ -304,6 +440,39 @@ def write_markdown(path, run, report, channel_table, power, areas, pictures):
         row(["by 80", "the code is valid at every corner"]),
         row(["95", "CK_CMP falls: bh_seq registers the code and moves TRK_EN, C and F"]),
         "",
+        "## Error output",
+        "",
+        "In CONVERT, bh_seq registers CODE on the rising edge of its clock (CK_CMP falling, 95 ns)",
+        "and presents ERR and OVR one clock later, so ERR belongs to the sample taken one period",
+        "before. ERR is an 11-bit two's-complement number in 1/64 LSB (one LSB is 20 mV), positive",
+        "when the input lies above the set point:",
+        "",
+        row(["code", "ERR", "OVR"]),
+        row(["---"] * 3),
+        row(["0", "-480 (-7.5 LSB)", "1"]),
+        row(["1-14", "(T'k + T'k+1) / 2 - 8 LSB from the calibrated table", "0"]),
+        row(["15", "+480 (+7.5 LSB)", "1"]),
+        "",
+        "ERR is not valid while BUSY is high, because the plates then move for the calibration.",
+        "After a calibration that raised FAIL, the nominal table (T'j = j LSB) is in use.",
+        "",
+        "## Set point",
+        "",
+        "The loop's set point is the physical transition T8, about 0.90 V. Calibration measures",
+        "T'8 on the endpoint-fit scale but does not move it, so the error that ERR reports is zero",
+        "at T'8 and not at 8 LSB. The table is read through TBL_ADDR and TBL_DATA; firmware that",
+        "needs its reference at the middle of the fitted scale adds T'8 - 8 LSB (entry 8 less",
+        "512) to its reference. The spread of T'8 - 8 LSB over the model bench's 20 mismatch",
+        "samples (model, with each corner's parameters from its transistor bench):",
+        "",
+        row(["corner", "mean (LSB)", "sigma (LSB)", "largest (LSB)"]),
+        row(["---"] * 4),
+    ]
+    for corner in CORNERS:
+        mean, sigma, largest = spread(set_points[corner])
+        lines.append(row([corner, f"{mean:+.3f}", f"{sigma:.3f}", f"{largest:.3f}"]))
+    lines += [
+        "",
         "## Specification rows",
         "",
     ]
@@ -337,13 +506,21 @@ def write_markdown(path, run, report, channel_table, power, areas, pictures):
         f"![corrected error]({pictures['errors']})",
         "",
     ]
+    channel_uw = sum(power.values())
     lines += [
         "## Power",
         "",
-        row(["supply", "power at tt (uW)"]),
+        "The channel's power is the sum of the average power of VDD, VREFH and VREFL on the",
+        "power bench (transistors) while converting at 10 MS/s. The sequencer's is the routed",
+        "bh_seq's in CONVERT at tt, from the activity of the logic bench (OpenROAD report_power).",
+        "",
+        row(["part", "power at tt (uW)"]),
         row(["---"] * 2),
     ]
-    lines += [row([name, f"{value:.1f}"]) for name, value in power.items()]
+    lines += [row([f"channel, {name}", f"{value:.1f}"]) for name, value in power.items()]
+    lines += [row(["channel", f"{channel_uw:.1f}"]),
+              row(["bh_seq converting", f"{sequencer_uw:.1f}"]),
+              row(["IP (channel and bh_seq)", f"{channel_uw + sequencer_uw:.1f}"])]
     lines += [
         "",
         f"![power]({pictures['power']})",
@@ -359,7 +536,10 @@ def write_markdown(path, run, report, channel_table, power, areas, pictures):
     ]
     for cell, (width, height) in areas.items():
         lines.append(row([cell, f"{width:.1f}", f"{height:.1f}", f"{width * height:.0f}"]))
-    lines += ["", "![core layout](core_layout.png)", ""]
+    lines += ["", "The hold array's MIM units coloured by bit, from the drawn GDS of the run: the fine",
+              "bits about the centre, the coarse bits around them, Ch in units around those, and",
+              "a ring of dummy units.", "", "![core layout](core_layout.png)", "",
+              "![bootstrapped switch](bootsw_layout.png)", ""]
     path.write_text("\n".join(lines))
 
 
@@ -407,10 +587,22 @@ def main(argv=None):
         pictures["errors"] = "datasheet_errors.png"
         plot_errors(model_errors(spec), out / pictures["errors"], "model, 20 samples a corner")
 
+        say("drawing the layout pictures from the run's GDS")
+        plot_array(read_units(build / "layout" / "bh_hold.gds"), out / "core_layout.png",
+                   "drawn layout")
+        plot_cell(build / "layout" / "bh_bootsw.gds", out / "bootsw_layout.png", BOOTSW_LAYERS,
+                  "bh_bootsw (drawn layout)")
+
+        flow_figures = read_figures(read_log(spec / "flow" / "tt" / "command.log"))
+        if "seq_power_uw" not in flow_figures:
+            raise DatasheetError("the flow bench prints no seq_power_uw")
+        set_points = model_set_points(spec)
+
         areas = drawn_areas(build)
         areas["bh_seq"] = die_size(read_log(build / "flow" / "results" / "sky130hd" / "bh_seq" /
                                             "base" / "6_final.def"))
-        write_markdown(out / "datasheet.md", run, report, channel_table, power, areas, pictures)
+        write_markdown(out / "datasheet.md", run, report, channel_table, power, areas, pictures,
+                       flow_figures["seq_power_uw"], set_points)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -13,10 +13,10 @@ XMinvp TRKB TRK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 
 * delay the bottom-plate release
 * TRKBD falls slowly when a track starts, so BOTTOM stays on VSS until GATE has risen and XMin
 * holds it. Left floating earlier, BOTTOM is pulled below VSS as BOOST charges GATE.
-XMdly1n TRKD TRKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay: minimum, fast fall at the opening
+XMdly1n TRKD TRKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: fast fall at the opening, so TRKBD rises within 2 ns
 XMdly1p TRKD TRKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay: rise matched to fall
 XMdly2n TRKBD TRKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay: slow fall, XMbot off after GATE rises
-XMdly2p TRKBD TRKD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay: small, less kick on TRKBD above VDD at the track start
+XMdly2p TRKBD TRKD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ speed: XCcomp's charge reaches VHOLD within 4 ns of the opening; 2 um left VHOLD moving 8 ns later at ss_hot
 XCtrkbd TRKBD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ delay: 53 fF holds TRKBD against the swing of BOTTOM
 
 * sampling switch, bulk on VSS
@@ -26,7 +26,7 @@ XMsw VIN GATE VHOLD VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=2
 * TRKBD rises 0.6 ns after the switch has opened, so all of XCcomp's charge reaches VHOLD at
 * every input. XCfeed adds gate feedthrough that grows with VIN, to cancel the channel charge
 * that the body effect takes away at a higher VIN.
-XCcomp VHOLD TRKBD sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ pedestal: splits the INN difference between ff_hot and ss_cold
+XCcomp VHOLD TRKBD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ pedestal: splits the INN difference between ff_hot and ss_cold
 XCfeed GATE VHOLD sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ spread: 0.42 mV at ss_cold, 0.16 mV at ff_hot
 
 * boost capacitor, top plate (capm) on BOOST

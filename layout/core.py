@@ -22,6 +22,9 @@ LAYERS = {
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
+# GDS property attribute that names each MIM unit's plate net (Ch units name VSS)
+UNIT_PROPERTY = 1
+
 # MIM unit and array pitch
 CAP = 1.27             # drawn unit, w = l = 1.27
 CAPM_ENC = 0.14        # capm.3: met3 around capm
@@ -79,12 +82,13 @@ class Cell:
         bottom, top = sorted((um(y0), um(y1)))
         assert left % 5 == 0 and right % 5 == 0 and bottom % 5 == 0 and top % 5 == 0, \
             (layer, x0, y0, x1, y1)
-        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+        shape = self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
         if region is not None:
             region.insert(db.Box(left, bottom, right, top))
+        return shape
 
     def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer + ".label"]).insert(
@@ -409,7 +413,10 @@ def draw_hold():
     span = {}
     for (col, row), net in grid.items():
         x, y = cx(col), cy(row)
-        c.square("capm", x, y, CAP)
+
+        # Name the unit's plate net in a GDS property, which the datasheet's picture colours
+        unit = c.square("capm", x, y, CAP)
+        unit.set_property(UNIT_PROPERTY, net)
         for dx in (-0.2, 0.2):
             for dy in (-0.2, 0.2):
                 via3(c, x + dx, y + dy)

@@ -106,3 +106,69 @@ def test_model_errors_are_read_per_corner_and_sample(tmp_path):
     (tmp_path / "model" / "ff_hot_sample_2" / "command.log").write_text("error_t1_lsb = 0\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.model_errors(tmp_path)
+
+
+def test_the_spread_of_set_points_in_either_order():
+    values = [0.1, -0.3, 0.2]
+    mean, sigma, largest = datasheet.spread(values)
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(((0.01 + 0.09 + 0.04) / 2) ** 0.5)
+    assert largest == pytest.approx(0.3)
+    assert datasheet.spread(values[::-1]) == pytest.approx((mean, sigma, largest))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spread([])
+
+
+def set_point_run(tmp_path, text):
+    spec = tmp_path / "spec"
+    for corner in datasheet.CORNERS:
+        for sample in (1, 2):
+            folder = spec / "model" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text.format(sample=sample))
+    return spec
+
+
+def test_set_points_are_read_per_corner_and_sample(tmp_path):
+    spec = set_point_run(tmp_path, "t8_offset_lsb = -0.0{sample}\n")
+    offsets = datasheet.model_set_points(spec)
+    assert offsets["ss_hot"] == [-0.01, -0.02]
+
+
+def test_a_sample_without_its_set_point_fails(tmp_path):
+    spec = set_point_run(tmp_path, "cal_error_lsb = 0.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="t8_offset_lsb"):
+        datasheet.model_set_points(spec)
+
+
+def drawn_array(path, nets):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bh_hold")
+    layer = layout.layer(89, 44)
+    for index, net in enumerate(nets):
+        shape = top.shapes(layer).insert(db.Box(index * 4000, 0, index * 4000 + 1270, 1270))
+        if net is not None:
+            shape.set_property(datasheet.UNIT_PROPERTY, net)
+    layout.write(str(path))
+
+
+def test_units_are_read_with_their_nets(tmp_path):
+    drawn_array(tmp_path / "a.gds", ["PF0", "PC3", "VSS"])
+    units = datasheet.read_units(tmp_path / "a.gds")
+    assert [unit[0] for unit in sorted(units, key=lambda u: u[1])] == ["PF0", "PC3", "VSS"]
+    assert units[0][3] - units[0][1] == pytest.approx(1.27)
+    datasheet.plot_array(units, tmp_path / "a.png", "test")
+    assert (tmp_path / "a.png").stat().st_size > 0
+
+
+def test_a_unit_without_its_net_or_of_an_unknown_net_fails(tmp_path):
+    drawn_array(tmp_path / "b.gds", ["PF0", None])
+    with pytest.raises(datasheet.DatasheetError, match="names no plate net"):
+        datasheet.read_units(tmp_path / "b.gds")
+    drawn_array(tmp_path / "c.gds", ["PF0", "PX9"])
+    with pytest.raises(datasheet.DatasheetError, match="unknown nets"):
+        datasheet.plot_array(datasheet.read_units(tmp_path / "c.gds"), tmp_path / "c.png", "t")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_units(tmp_path / "absent.gds")

@@ -514,6 +514,21 @@ transition of the model early. Two causes were found:
 
 The rerun gave model_row_error 0.126 mV and model_agreement 1.29 mV at tt.
 
+## Hold node still moving at the decision
+
+With the bootstrap's clock path on thick oxide, the channel (`signoff sim
+signoff/bolsterhold.toml channel --corner tt,ss_hot`, extracted core) showed VHOLD still moving
+at the decision: 9 mV below its final value 1 ns after CK_TRK fell, then rising 1.3 mV between
+5 and 9 ns after the opening at tt and 0.4 mV between 9 and 10 ns at ss_hot. XCcomp returns the
+channel charge from TRKBD, and TRKBD rose slowly through the 2 um thick-oxide PMOS XMdly2p
+behind the 1 um XMdly1n, so the model's held value (6 ns after the opening) lay 0.4 mV above the
+channel's at tt and 2.6 mV below it at ss_hot. XMdly1n at 4 um and XMdly2p at 8 um let TRKBD rise
+within 2 ns: VHOLD then lies within 20 uV of its final value 4 ns after the opening at tt and
+within 80 uV after 6 ns at ss_hot (the parameter bench's switch-and-hold run, schematic). The
+faster edge raised the pedestal, and inn_pedestal read 3.17 mV at ss_cold, so XCcomp went from
+3.1 to 3.0 um square: inn_pedestal 2.67 mV at ss_cold and 2.82 mV at ff_hot, pedestal 2.29 mV
+and device_stress 1.897 V at worst (track bench, four corners, extracted switch).
+
 ## Bench run times
 
 - ngspice lowers trtol to 1 in a deck with XSPICE devices, so the channel took small steps;
