@@ -529,6 +529,43 @@ faster edge raised the pedestal, and inn_pedestal read 3.17 mV at ss_cold, so XC
 3.1 to 3.0 um square: inn_pedestal 2.67 mV at ss_cold and 2.82 mV at ff_hot, pedestal 2.29 mV
 and device_stress 1.897 V at worst (track bench, four corners, extracted switch).
 
+## Model row error at the other corners
+
+After the INN pedestal and the input wire estimate (previous section), model_row_error was
+0.13 mV at tt but 0.49-0.68 mV at the other corners (`signoff sim signoff/bolsterhold.toml
+channel --corner ss_cold,ss_hot,ff_hot`, extracted core, the 580 Ohm ladder). Each cause was
+traced on the same netlists:
+
+- The channel ran at ngspice's default reltol of 1e-3. A 400 ns cut of the channel deck at
+  ss_hot held 0.26 mV lower than the same cut at 1e-4; at 3e-4 it came within 13 uV. The channel
+  now runs at 3e-4.
+- The parameter bench read its pedestal in the first track after the operating point, which at
+  125 C lay 0.2-0.45 mV off a clocked circuit's. Its switch-and-hold run now tracks every 100 ns
+  with the comparators deciding at 52 ns and reads the pedestal from the second sample on.
+- The INN at the decision depends on what the comparators decided in the sample before, because
+  the middle of the 1.2 kOhm string keeps part of their kick through the next track at ss_cold
+  and ss_hot. The trip bench decides each comparator at its own trip, where its kick is small; the
+  flash, and the parameter bench, decide most comparators far from their trips. At ss_cold (trip
+  bench deck with every tap saved) the trip bench's INN at the decision lay -0.35 to +0.24 mV
+  from its still tap, the parameter bench's -0.54 to -1.71 mV after every comparator decided low.
+  Three ways of taking the INN were run on the netlists of the four channel runs (model trips
+  against the trip bench's, worst of 15):
+
+  | INN taken | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | 6 ns after TS falls, against just before (no decision before) | +0.21 mV | +1.73 mV | +1.61 mV | -0.37 mV |
+  | mean after every comparator decided low and high, against the still tap | -0.21 mV | -1.20 mV | -0.74 mV | -0.43 mV |
+  | at the first opening after the operating point | -5.75 mV | run refused (-28.7 mV) | | |
+
+  The second is kept: it stands nearest the flash's own pattern, in which the comparators above
+  the held value decide low.
+
+With these, the channel at the four corners (old comparator, 1.2 kOhm ladder, extracted core)
+held within 0.05-0.2 mV of the model at the row's first step, and model_row_error read 0.09 mV
+at tt, 0.86 at ss_cold, 0.87 at ss_hot and 0.55 mV at ff_hot, every excess from the trips of the
+transitions in the row. The row stays open: the channel's side takes its trips from the trip
+bench, whose decisions do not kick the ladder as the flash's do.
+
 ## Bench run times
 
 - ngspice lowers trtol to 1 in a deck with XSPICE devices, so the channel took small steps;
