@@ -504,3 +504,51 @@ The rerun gave model_row_error 0.126 mV and model_agreement 1.29 mV at tt.
   every decision, took 49 s at tt, but the held input remembered the previous decision by about
   50 uV and moved two trips by 0.2 mV; the search keeps one run a step, with the sources
   altered in place.
+
+## Bias generator at 15 uW
+
+The generator draws 23.1 uA (41.6 uW) at tt to put 6.4 uA into NB, and a third of its output
+branch is current that XMN5 subtracts to make the CTAT term. A generator without subtraction
+was tried and is not in the design, because no version met every bias row at every corner. Its
+CTAT term is VGS/R made by a local loop: a copy of the PTAT current biases a weak-inversion NMOS
+(MNA), an lvt follower (MNB) holds VGS of MNA across R2, and a PMOS diode in the follower's
+drain mirrors VGS/R2 into NB beside the PTAT share. Every figure below is from the bias bench on
+the schematic, with today's comparators (about 1.2 pF on NB), and the supply current is taken
+from a transient of the generator with one comparator after 2.9 us.
+
+- With a 0.6 uA core and 1/8 um lvt mirrors, two NB units took 2.5 uA and the generator drew
+  5.9 uA (10.6 uW), but the core settled with a time constant of about 120 ns, set by the long
+  PMOS gates on P: bias_startup 6.0 % and bias_loop_settle 242 ns at tt.
+- A 1 uA core with 1.4/2.8 um mirrors settled in about 30 ns, and NB then dominated. Two units
+  at 2.5 uA slewed about 1.2 pF too slowly (14.3 % with a 1.2 uA core), and three units at
+  3.75 uA still have a time constant of about 45 ns.
+- The supply step reached NB through P, which lagged VDD by 3.3 mV for about 30 ns because the
+  drain of the 40 um XMN2 loads it. An lvt cascode (gate on G) took the lag to 1.2 mV. A 200 fF
+  MIM capacitor from VDD to P slowed P instead (bias_loop_settle 194 ns at tt).
+- Gating the start-up pull-up chain by NB or by G saved 0.6 uA, but the chain's gate capacitance
+  coupled the supply step onto that node (NB +0.9 mV, G +2.3 mV). Its gates are back on VSS.
+- At ss_cold the follower's diode needed VSG 0.88 V at 0.8 uA (2/4 um), so the CTAT branch had no
+  headroom below 1.59 V and the tail had not started at sample 2 (100 %). A 4/2 um diode and
+  a 5/0.5 um follower cleared it.
+
+The last version draws 7.75 uA (14.0 uW) at tt and gives these figures:
+
+| corner | bias_startup | bias_loop_settle | tail at 1.95 us |
+|---|---|---|---|
+| tt | 0.74 % | 82 ns | 1.261 uA |
+| ss_cold | 55.6 % | 89 ns | 1.046 uA |
+| ss_hot | 2.32 % | 106 ns | 1.071 uA |
+| ff_hot | 0.76 % | 77 ns | 1.461 uA |
+
+With a PTAT share of 37 % instead of 20 % (the version before) the start-up at ss_cold was
+2.21 %, but bias_loop_settle was 102 ns at ss_cold and 110 ns at ss_hot, and the tails ran from
+1.008 to 1.49 uA. Three causes remain. NB is a plain diode load of about 3.75 uA against about
+1.2 pF, so the comparators' PB nodes start only once NB is up, which at ss_cold is after the
+ramp. The VGS/R2 term follows the threshold by only about 9 % between ss and ff, while both
+terms move with res_high_po, so the typical tails already spread by -17 % to +17 % before
+mismatch, where today's generator reaches 24.4 % at ff_hot with mismatch (bias_spread was not
+run on the new generator). A 1.2 pF capacitor added on NB in a scratch copy of the bench at tt
+took bias_loop_settle to 6.6 ns, because it absorbs the supply kick, but bias_startup rose to
+8.4 %. A next attempt should therefore decouple NB and precharge it at power-up with a start-up
+path that releases on the loop current, and centre the corners with a CTAT term that follows
+the threshold more steeply.
