@@ -522,33 +522,34 @@ from a transient of the generator with one comparator after 2.9 us.
 - A 1 uA core with 1.4/2.8 um mirrors settled in about 30 ns, and NB then dominated. Two units
   at 2.5 uA slewed about 1.2 pF too slowly (14.3 % with a 1.2 uA core), and three units at
   3.75 uA still have a time constant of about 45 ns.
-- The supply step reached NB through P, which lagged VDD by 3.3 mV for about 30 ns because the
-  drain of the 40 um XMN2 loads it. An lvt cascode (gate on G) took the lag to 1.2 mV. A 200 fF
-  MIM capacitor from VDD to P slowed P instead (bias_loop_settle 194 ns at tt).
+- The supply step reached NB through P, which lagged VDD by 3.0 mV 10 ns after the step and by
+  11.6 mV at the end of the ramp, because the drain of the 40 um XMN2 loads it. An lvt cascode
+  (gate on G) cut these lags to 0.1 mV and 1.2 mV. A 200 fF MIM capacitor from VDD to P slowed
+  P instead (bias_loop_settle 194 ns at tt).
 - Gating the start-up pull-up chain by NB or by G saved 0.6 uA, but the chain's gate capacitance
   coupled the supply step onto that node (NB +0.9 mV, G +2.3 mV). Its gates are back on VSS.
 - At ss_cold the follower's diode needed VSG 0.88 V at 0.8 uA (2/4 um), so the CTAT branch had no
   headroom below 1.59 V and the tail had not started at sample 2 (100 %). A 4/2 um diode and
   a 5/0.5 um follower cleared it.
 
-The last version draws 7.75 uA (14.0 uW) at tt and gives these figures:
+A 1 pF MIM capacitor on NB then absorbed the supply kick, and a start-up path precharges NB.
+SU also drives an lvt follower from VDD into NB, and the device that pulls SU down is now one
+unit of the NB mirror, so SU falls only once NB sinks more than the pull-up's current. This
+version draws 7.75 uA (14.0 uW) at tt and gives these figures:
 
 | corner | bias_startup | bias_loop_settle | tail at 1.95 us |
 |---|---|---|---|
-| tt | 0.74 % | 82 ns | 1.261 uA |
-| ss_cold | 55.6 % | 89 ns | 1.046 uA |
-| ss_hot | 2.32 % | 106 ns | 1.071 uA |
-| ff_hot | 0.76 % | 77 ns | 1.461 uA |
+| tt | 0.68 % | 5.8 ns | 1.261 uA |
+| ss_cold | 0.99 % | 9.2 ns | 1.046 uA |
+| ss_hot | 2.31 % | 12.4 ns | 1.071 uA |
+| ff_hot | 0.70 % | 3.4 ns | 1.462 uA |
 
-With a PTAT share of 37 % instead of 20 % (the version before) the start-up at ss_cold was
-2.21 %, but bias_loop_settle was 102 ns at ss_cold and 110 ns at ss_hot, and the tails ran from
-1.008 to 1.49 uA. Three causes remain. NB is a plain diode load of about 3.75 uA against about
-1.2 pF, so the comparators' PB nodes start only once NB is up, which at ss_cold is after the
-ramp. The VGS/R2 term follows the threshold by only about 9 % between ss and ff, while both
-terms move with res_high_po, so the typical tails already spread by -17 % to +17 % before
-mismatch, where today's generator reaches 24.4 % at ff_hot with mismatch (bias_spread was not
-run on the new generator). A 1.2 pF capacitor added on NB in a scratch copy of the bench at tt
-took bias_loop_settle to 6.6 ns, because it absorbs the supply kick, but bias_startup rose to
-8.4 %. A next attempt should therefore decouple NB and precharge it at power-up with a start-up
-path that releases on the loop current, and centre the corners with a CTAT term that follows
-the threshold more steeply.
+bias_slow_start stays below 0.001 % at every corner, and bias_spread at ff_hot is 29.9 % (5 of
+10 samples above 25 %). The precharge ends a few millivolts late at ss_cold (NB 5 mV high at
+0.95 us) and early at ss_hot (NB 10 mV low), and NB then settles with a time constant of about
+70 to 85 ns against about 2.2 pF, so one release point cannot serve both corners. The tails spread
+from -17 % to +16 % around typical before mismatch, because both terms scale as 1/R of
+res_high_po and VGS/R2 moves with the threshold by only VT/VGS, an estimate of about 9 %
+between ss and ff. A larger CTAT share does not help: moving the PTAT share from 37 % to 20 %
+took ff_hot from +20 % to +16 % but ss_hot from -11 % to -15 %. The generator stays as it was
+until the corner spread and the precharge release are solved.
