@@ -628,3 +628,52 @@ None met 15 uW with the start-up and the loop settling kept, so the generator is
 The output branch wastes most of the current: the PMOS outputs carry 11.3 uA and XMN5 takes
 4.5 uA of it back. A generator that makes its CTAT share without that subtraction, or an NB
 node that needs less than about 50 uS to settle 1 pF within 100 ns, is still needed.
+
+## Bias generator at 15 uW
+
+The generator draws 23.1 uA (41.6 uW) at tt to put 6.4 uA into NB, and a third of its output
+branch is current that XMN5 subtracts to make the CTAT term. A generator without subtraction
+was tried and is not in the design, because no version met every bias row at every corner. Its
+CTAT term is VGS/R made by a local loop: a copy of the PTAT current biases a weak-inversion NMOS
+(MNA), an lvt follower (MNB) holds VGS of MNA across R2, and a PMOS diode in the follower's
+drain mirrors VGS/R2 into NB beside the PTAT share. Every figure below is from the bias bench on
+the schematic, with today's comparators (about 1.2 pF on NB), and the supply current is taken
+from a transient of the generator with one comparator after 2.9 us.
+
+- With a 0.6 uA core and 1/8 um lvt mirrors, two NB units took 2.5 uA and the generator drew
+  5.9 uA (10.6 uW), but the core settled with a time constant of about 120 ns, set by the long
+  PMOS gates on P: bias_startup 6.0 % and bias_loop_settle 242 ns at tt.
+- A 1 uA core with 1.4/2.8 um mirrors settled in about 30 ns, and NB then dominated. Two units
+  at 2.5 uA slewed about 1.2 pF too slowly (14.3 % with a 1.2 uA core), and three units at
+  3.75 uA still have a time constant of about 45 ns.
+- The supply step reached NB through P, which lagged VDD by 3.0 mV 10 ns after the step and by
+  11.6 mV at the end of the ramp, because the drain of the 40 um XMN2 loads it. An lvt cascode
+  (gate on G) cut these lags to 0.1 mV and 1.2 mV. A 200 fF MIM capacitor from VDD to P slowed
+  P instead (bias_loop_settle 194 ns at tt).
+- Gating the start-up pull-up chain by NB or by G saved 0.6 uA, but the chain's gate capacitance
+  coupled the supply step onto that node (NB +0.9 mV, G +2.3 mV). Its gates are back on VSS.
+- At ss_cold the follower's diode needed VSG 0.88 V at 0.8 uA (2/4 um), so the CTAT branch had no
+  headroom below 1.59 V and the tail had not started at sample 2 (100 %). A 4/2 um diode and
+  a 5/0.5 um follower cleared it.
+
+A 1 pF MIM capacitor on NB then absorbed the supply kick, and a start-up path precharges NB.
+SU also drives an lvt follower from VDD into NB, and the device that pulls SU down is now one
+unit of the NB mirror, so SU falls only once NB sinks more than the pull-up's current. This
+version draws 7.75 uA (14.0 uW) at tt and gives these figures:
+
+| corner | bias_startup | bias_loop_settle | tail at 1.95 us |
+|---|---|---|---|
+| tt | 0.68 % | 5.8 ns | 1.261 uA |
+| ss_cold | 0.99 % | 9.2 ns | 1.046 uA |
+| ss_hot | 2.31 % | 12.4 ns | 1.071 uA |
+| ff_hot | 0.70 % | 3.4 ns | 1.462 uA |
+
+bias_slow_start stays below 0.001 % at every corner, and bias_spread at ff_hot is 29.9 % (5 of
+10 samples above 25 %). The precharge ends a few millivolts late at ss_cold (NB 5 mV high at
+0.95 us) and early at ss_hot (NB 10 mV low), and NB then settles with a time constant of about
+70 to 85 ns against about 2.2 pF, so one release point cannot serve both corners. The tails spread
+from -17 % to +16 % around typical before mismatch, because both terms scale as 1/R of
+res_high_po and VGS/R2 moves with the threshold by only VT/VGS, an estimate of about 9 %
+between ss and ff. A larger CTAT share does not help: moving the PTAT share from 37 % to 20 %
+took ff_hot from +20 % to +16 % but ss_hot from -11 % to -15 %. The generator stays as it was
+until the corner spread and the precharge release are solved.
