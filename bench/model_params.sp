@@ -20,7 +20,11 @@ Cin vin 0 20f
 
 * track gating as in the channel: open for the sweep and the .ac, a track every 100 ns in the
 * transient
-Vtrk trk_src 0 pulse(0 {vdd} 2n 200p 200p 39.8n 100n)
+* The clocks stop after five samples: a free-running pulse put two edges a sample into the 8 us
+* ramp as breakpoints and took it from 7 to 12 s.
+Vtrk trk_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd} 142.2n 0
++ 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0 302n 0 302.2n {vdd} 342n {vdd} 342.2n 0 402n 0 402.2n
++ {vdd} 442n {vdd} 442.2n 0)
 Rtrk trk_src trk_in 50
 Rtrkoff trk_in 0 1meg
 Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
@@ -29,7 +33,9 @@ Xtrk trk_in vdd 0 0 vdd vdd trk sky130_fd_sc_hd__and2_1
 * .ac, and runs every 100 ns in the transient, so that each INN takes its pedestal.
 Vtapdc tapdc_src 0 {vdd}
 Rtapdc tapdc_src tap_in 50
-Vtapstep tapstep_src 0 pulse(0 {vdd} 2n 200p 200p 39.8n 100n)
+Vtapstep tapstep_src 0 pwl(0 0 2n 0 2.2n {vdd} 42n {vdd} 42.2n 0 102n 0 102.2n {vdd} 142n {vdd}
++ 142.2n 0 202n 0 202.2n {vdd} 242n {vdd} 242.2n 0 302n 0 302.2n {vdd} 342n {vdd} 342.2n 0 402n
++ 0 402.2n {vdd} 442n {vdd} 442.2n 0)
 Rtapstep tapstep_src tap_in 1e12
 Xtapbuf tap_in 0 0 vdd vdd tapclk sky130_fd_sc_hd__clkbuf_4
 Ctapclk tapclk 0 30f
@@ -39,7 +45,9 @@ Ctapclk tapclk 0 30f
 * the .noise and the .ac, and decides at 52 ns of every 100 ns in the transient.
 Vcmpdc cmpdc_src 0 0
 Rcmpdc cmpdc_src cmp_in 50
-Vcmpstep cmpstep_src 0 pulse(0 {vdd} 52n 200p 200p 44.8n 100n)
+Vcmpstep cmpstep_src 0 pwl(0 0 52n 0 52.2n {vdd} 97n {vdd} 97.2n 0 152n 0 152.2n {vdd} 197n
++ {vdd} 197.2n 0 252n 0 252.2n {vdd} 297n {vdd} 297.2n 0 352n 0 352.2n {vdd} 397n {vdd} 397.2n 0
++ 452n 0 452.2n {vdd} 497n {vdd} 497.2n 0)
 Rcmpstep cmpstep_src cmp_in 1e12
 Xcmpbuf cmp_in 0 0 vdd vdd cmpclk sky130_fd_sc_hd__clkbuf_4
 Ccmpclk cmpclk 0 30f
