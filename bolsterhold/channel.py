@@ -112,8 +112,9 @@ def channel_deck(includes, vvp, row):
               ""]
 
     lines += ["* sequencer loads",
-              "Cseqclk ck_seq 0 100f",
-              "* load estimate: clock pins of the sequencer's 38 flops and about 150 um of wire"]
+              "Cseqclk ck_seq 0 30f",
+              "* load: the routed bh_seq's clock input, one clkbuf_8 and an antenna diode with their",
+              "* wire, 27.8 fF at tt in OpenROAD's report_net"]
     lines += [f"Ccode{bit} b{bit} 0 20f" for bit in range(4)]
     lines += ["* load estimate: a flop, the error decoder and about 100 um of wire on each code bit",
               ""]
