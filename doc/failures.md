@@ -677,3 +677,58 @@ res_high_po and VGS/R2 moves with the threshold by only VT/VGS, an estimate of a
 between ss and ff. A larger CTAT share does not help: moving the PTAT share from 37 % to 20 %
 took ff_hot from +20 % to +16 % but ss_hot from -11 % to -15 %. The generator stays as it was
 until the corner spread and the precharge release are solved.
+
+## Bias generator with a short lvt CTAT device
+
+The 14 uW generator of the previous section missed bias_spread because the VGS of its CTAT device
+barely followed the process. A DC operating-point deck (scratch, outside the project) with the
+generator and one comparator's mirror chain gave these VGS ratios between ss_hot and ff_hot at
+0.5 uA, against 1.34 for res_high_po alone:
+
+| device | W/L (um) | VGS ratio ss_hot / ff_hot |
+|---|---|---|
+| nfet_01v8 | 4/1 | 1.07 |
+| nfet_01v8 | 1/4 | 1.08 |
+| nfet_01v8 | 0.42/0.15 | 1.24 |
+| nfet_01v8_lvt | 4/1 | 1.13 |
+| nfet_01v8_lvt | 1/0.15 | 1.30 |
+
+With MNA changed to nfet_01v8_lvt 1/0.15 and the PTAT share cut to 12 % of NB, the same deck put
+the tails 9.0 % below typical at ss_cold, 10.3 % below at ss_hot and 1.7 % above at ff_hot,
+against -16.2 %, -14.5 % and +16.1 % for the wide MNA. A larger PTAT share moved ff_hot up faster
+than ss_hot, and none at all left the corners 9 % apart. The other attempts, on the bias bench with
+the schematic:
+
+- With R2 575 um long (tail 3.8 % high at tt), the start-up missed: bias_startup 10.5 % at
+  ss_cold and 5.5 % at ss_hot. The smaller XMP5 charged NB more slowly before the release. A
+  precharge follower XMSP of 2/0.5 um brought this to 6.6 % and 4.9 %.
+- Two NB units in series as XMSD, to release the precharge at twice the pull-up current, never
+  released it at tt (bias_startup 16.5 %, bias_loop_settle 496 ns).
+- NB's MIM capacitor set the rest. At 0.25 pF every bias_startup was below 0.8 %, but
+  bias_loop_settle reached 81 ns at ss_hot. At 0.58 pF bias_startup was 1.21 % at ss_hot.
+
+The generator now has the short lvt MNA, R2 595 um long, XMP5 0.7 um wide, XMSP 2/0.5 um and
+a 0.4 pF MIM capacitor on NB. It draws 7.82 uA (14.1 uW) at tt, measured on its own 0 V meter in a
+scratch copy of the bias bench at 1.5-1.95 us, against 23.1 uA (41.6 uW) before. The power
+bench at tt on the schematic gives 235.8 uW against 262.8 uW with the previous generator.
+
+| corner | tail at 1.95 us | bias_startup | bias_loop_settle | bias_slow_start | bias_spread |
+|---|---|---|---|---|---|
+| tt | 1.257 uA | 0.70 % | 70.0 ns | 0.0002 % | 17.9 % |
+| ss_cold | 1.137 uA | 0.27 % | 72.3 ns | 0.0002 % | 18.9 % |
+| ss_hot | 1.123 uA | 0.17 % | 7.4 ns | 0.0002 % | 17.3 % |
+| ff_hot | 1.281 uA | 0.80 % | 3.8 ns | 0.0004 % | 18.8 % |
+
+The first four columns are from
+`signoff sim signoff/bolsterhold.toml bias --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0`
+and bias_spread is from the bias_spread bench at the same corners with its 10 mismatch samples,
+both on the schematic with today's comparators (about 1.2 pF on NB). bias_loop_settle sits near
+70 ns at tt and ss_cold because the 20 mV step leaves the tail about 0.1 % off, so the measure
+catches its slow tail, and near 5 ns where the kick stays below 0.1 %.
+
+A lighter NB was checked in scratch copies of the bias bench decks in which each comparator's
+follower sinks take their gate from a fixed 0.78 V source, so NB carries one unit a comparator.
+bias_startup was 0.70, 0.84, 0.90 and 0.79 % and bias_loop_settle 77, 78, 93 and 76 ns at tt,
+ss_cold, ss_hot and ff_hot, so the margin at ss_hot is small with that load. With the start-up
+device XMSI left out (tests/faults/bias_no_startup.patch), bias_startup reads 100 % at tt, ss_cold
+and ss_hot, and 2.5 % at ff_hot, where the precharge alone holds the tail at 0.77 uA.
