@@ -696,7 +696,7 @@ generator and one comparator's mirror chain gave these VGS ratios between ss_hot
 With MNA changed to nfet_01v8_lvt 1/0.15 and the PTAT share cut to 12 % of NB, the same deck put
 the tails 9.0 % below typical at ss_cold, 10.3 % below at ss_hot and 1.7 % above at ff_hot,
 against -16.2 %, -14.5 % and +16.1 % for the wide MNA. A larger PTAT share moved ff_hot up faster
-than ss_hot, and none at all left the corners 9 % apart. The other attempts, on the bias bench with
+than ss_hot, and without any PTAT share the corners spread 9 % either side of their centre. The other attempts, on the bias bench with
 the schematic:
 
 - With R2 575 um long (tail 3.8 % high at tt), the start-up missed: bias_startup 10.5 % at
@@ -710,7 +710,8 @@ the schematic:
 The generator now has the short lvt MNA, R2 595 um long, XMP5 0.7 um wide, XMSP 2/0.5 um and
 a 0.4 pF MIM capacitor on NB. It draws 7.82 uA (14.1 uW) at tt, measured on its own 0 V meter in a
 scratch copy of the bias bench at 1.5-1.95 us, against 23.1 uA (41.6 uW) before. The power
-bench at tt on the schematic gives 235.8 uW against 262.8 uW with the previous generator.
+bench at tt gives 235.8 uW against 262.8 uW with the previous generator on the schematic, and
+241.7 uW against 268.7 uW with the drawn bh_hold and bh_bootsw.
 
 | corner | tail at 1.95 us | bias_startup | bias_loop_settle | bias_slow_start | bias_spread |
 |---|---|---|---|---|---|
