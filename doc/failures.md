@@ -733,3 +733,9 @@ bias_startup was 0.70, 0.84, 0.90 and 0.79 % and bias_loop_settle 77, 78, 93 and
 ss_cold, ss_hot and ff_hot, so the margin at ss_hot is small with that load. With the start-up
 device XMSI left out (tests/faults/bias_no_startup.patch), bias_startup reads 100 % at tt, ss_cold
 and ss_hot, and 2.5 % at ff_hot, where the precharge alone holds the tail at 0.77 uA.
+
+Other benches at tt with the drawn leaves: startup 0.0024 mV, row_drift 0.029 mV, plate_settle
+0.001 mV and step_linearity 0.56 % (`signoff sim signoff/bolsterhold.toml plate startup --corner
+tt`). The hold bench at tt and ff_hot gives hold_ripple 1.241 and 0.522 mV against 1.245 and
+0.514 mV with the previous generator, and hold_ripple_10mhz 1.381 and 1.423 mV against 1.384 and
+1.301 mV. Both hold rows miss their limits with either generator.
