@@ -723,7 +723,10 @@ bench at tt gives 235.8 uW against 262.8 uW with the previous generator on the s
 The first four columns are from
 `signoff sim signoff/bolsterhold.toml bias --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0`
 and bias_spread is from the bias_spread bench at the same corners with its 10 mismatch samples,
-both on the schematic with today's comparators (about 1.2 pF on NB). bias_loop_settle sits near
+both on the schematic with today's comparators (about 1.2 pF on NB). Another draw of samples
+(`--seed 2`) gives 23.6 % at ss_cold and 13.1 % at ff_hot, so the margin at the slow corners is
+thin. Centring the corners on typical instead (R2 575 um) would put the tt tail 3.8 % above 1.25 uA,
+and it gave 22.8 % at ff_hot with the first draw. bias_loop_settle sits near
 70 ns at tt and ss_cold because the 20 mV step leaves the tail about 0.1 % off, so the measure
 catches its slow tail, and near 5 ns where the kick stays below 0.1 %.
 
