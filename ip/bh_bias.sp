@@ -8,7 +8,7 @@
 * XMP5 adds a share of the PTAT current. Both terms scale as 1/R, and res_high_po moves -15/+14 %
 * with the ff and ss corners. MNA is a narrow minimum-length lvt device in weak inversion, whose
 * VGS moves about 1.3 times between ss and ff at 125 C, so VGS/R2 takes most of the resistor corner
-* back out of NB. A wide long MNA moved only 1.07 times and left the tails 16 % off.
+* back out of NB. A regular 4/1 um MNA moved only 1.07 times and left the tails 16 % off.
 
 * PMOS mirror
 XMP1 G P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=2.8 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ headroom: lvt, one VSG in the loop at 1.62 V and -40 C; short, so P settles within a sample
