@@ -10,7 +10,7 @@ SEED ?= 3
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
-	layout-draw crossings datasheet cal-model
+	layout-draw crossings datasheet cal-model offset-split
 
 test: unit logic-sim signoff
 
@@ -93,6 +93,10 @@ CROSSING_BENCHES := bootsw_ron hold_array trip bias cmp_speed enc
 crossings:
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings
+
+# each comparator's preamplifier offset against its whole offset, 20 samples at tt and ff_hot
+offset-split:
+	$(PYTHON) -m bolsterhold.offset_split build/offset_split tt,ff_hot 20
 
 # doc/datasheet.md and its plots from the last `make test` run in build/
 datasheet:
