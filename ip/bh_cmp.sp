@@ -18,20 +18,22 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=1
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
 
 * input followers and their sinks
-XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2; bootstrapped, so its gate charge follows INP; larger ones bent the fine step
-XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XMFP
-XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: WL 2.25 um2 keeps NB light; 1.1 uA, overdrive 0.25 V against 0.3 V of headroom at ss_cold
-XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: matched to XMSP
+XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ offset: WL 39 um2, 1.24 mV; bootstrapped, so its gate charge follows INP
+XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ offset: matched to XMFP
+XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ offset: WL 13.5 um2, 1.29 mV of VT, about 0.87 mV at the input; 1.5 units, 1.65 uA
+XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ offset: matched to XMSP
 
 * preamplifier pair and tail
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: the geometry of XMPB, so 1.25 uA at tt
-XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 12 um2 in weak inversion; lvt for the 1.25 V input at ss_cold
-XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: matched to XM1
+XMT1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: two units of XMPB, 2.5 uA at tt
+XMT2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: second unit
+XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: WL 112 um2, 1.46 mV in weak inversion; lvt for the 1.25 V input at ss_cold
+XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: matched to XM1
 
-* Load each side with a 2 kOhm/sq poly resistor. It holds the gain of NMOS loads at half the
-* current with a tenth of their capacitance, so the preamplifier settles no slower.
-XRLM OM VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ gain: about 900 kOhm, OM at about 0.5 V with 0.55 uA
-XRLP OP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=120 $ gain: matched to XRLM
+* Load each side with a 2 kOhm/sq poly resistor at half the earlier value, so the tail runs
+* twice the current at the same gain. res_high_po of the same value settles too slowly after a
+* decision and leaves 2 mV of hysteresis.
+XRLM OM VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=60 $ offset: WL 21 um2, about 1.2 mV at the input; 450 kOhm, OM near 0.6 V with 1.25 uA
+XRLP OP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=60 $ gain: matched to XRLM
 
 * clock inverter
 XMCKN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drive: the latch tail and four reset gates
@@ -40,14 +42,14 @@ XMCKP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * The preamplifier outputs sit about 0.25 V above VSS, so the latch takes them on PMOS gates.
 
 * latch input pair and tail
-XM0 LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: 1 mV decided within 5 ns at ss_cold
-XLP DP OP LT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: WL 1 um2 behind the preamplifier gain of about 10; short to load OP lightly
+XM0 LT CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ offset: W/L 6 limits the latch overdrive at ff_hot; 1 mV decided in 4.3 ns at ss_cold
+XLP DP OP LT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: WL 1 um2, 15.4 mV behind the preamplifier gain of 7-9; short to load OP lightly
 XLN DN OM LT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: matched to XLP
 
 * cross-coupled latch
-XM3 OUTN OUTP DP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: lvt, with a regular pair the two thresholds exceed 1.62 V at ss_cold; WL 4 um2 for offset
-XM4 OUTP OUTN DN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ speed: matched to XM3
-XM5 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: lvt, regenerates from 0.5 V at ss_cold
+XM3 OUTN OUTP DP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset: WL 8 um2, 5.45 mV at the latch; lvt, a regular pair stalls at ss_cold
+XM4 OUTP OUTN DN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ speed: matched to XM3
+XM5 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ offset: WL 2 um2, 5.46 mV at the latch; lvt, regenerates from 0.5 V at ss_cold
 XM6 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ speed: matched to XM5
 
 * reset switches

@@ -314,19 +314,41 @@ a run that outlives its time and fails it, with standard input closed; the test 
 
 ## Where the offset comes from
 
-A DC sweep of one comparator's preamplifier (CLK low, bias generator included, 40 seeds at tt,
-a scratch deck with the kit's mismatch) puts the preamplifier's own offset at 4.35 mV sigma with
-a gain of 8.25, so the latch's share, referred through that gain, is about 4.1 mV of the 5.99 mV
-that the offset bench gives at tt. Trial sizes in the same deck, each four times the gate area
-of one device pair: the pair (16/3 um) gives 3.18 mV, the follower sinks (1.5/6 um) 3.94 mV, the
-followers (16/3 um) 4.22 mV and the poly loads 4.29 mV. The lvt PMOS pair is then the largest
-term of the preamplifier (about 3.4 mV alone), and the latch pair of 1 um2 behind a gain of 8 is
-as large. Even with every preamplifier pair at four times its area the latch keeps the comparator
-near 5 mV. Halving the latch's share needs four times its input area or twice the preamplifier
-gain. Either loads or slows OP and OM (about 9 ns now), which already set step_linearity and
-plate_settle (see "Larger followers bent the fine step"), and a faster preamplifier at twice the
-current breaks the 300 uW power row, where the channel stands at 292 uW. This is the third
-recorded attempt on offset_sigma; the row stays open with its best figure.
+`make offset-split` runs bench/offset_split.sp on 20 samples at tt and ff_hot (schematic). Each
+run takes the preamplifier's own offset from a DC sweep of INP with CLK low, and the whole
+comparator's offset by the offset bench's search, on the same mismatch draw. On the comparator
+with the 12 um2 lvt pair, the preamplifier gave 6.81 mV sigma and the whole comparator 6.74 mV
+at tt, and what the latch stage adds (whole minus preamplifier, per sample) was 1.42 mV. At
+ff_hot the preamplifier gave 6.89 mV, the whole comparator 7.53 mV and the latch stage 5.15 mV.
+The preamplifier pair, its followers and their sinks therefore set the offset at tt, and the
+latch stage only at ff_hot (see "Decision kick at ff_hot"). An earlier note put 4.1 mV on the
+latch at tt; that figure came from referring the whole offset through the gain and was wrong.
+
+## Offset redesign
+
+Each attempt below is the offset split (bench/offset_split.sp, 20 samples, schematic), with the
+decision time and hysteresis from cmp_speed at ss_cold. Tail current doubles to 2.5 uA through
+two tail units, the loads halve, and the sinks run 1.5 units, so the gain stays near 9 at tt.
+
+| attempt | tt whole | ff_hot whole | ff_hot latch stage | ss_cold decision | hysteresis |
+|---|---|---|---|---|---|
+| pair 28/3, followers 20/1.5, sinks 2.25/6, res_high_po loads | 2.53 mV | 3.45 mV | 2.33 mV | | |
+| the same with 20 fF MIM on OP and OM | 2.53 mV | 3.23 mV | 2.12 mV | 2.89 ns | 5.2 mV |
+| latch pair 4/0.5 | | 3.60 mV | 2.48 mV | | |
+| latch tail 1/0.5 in place of 4/0.15 | | 2.82 mV | 1.53 mV | 4.80 ns | 0.66 mV |
+| latch tail 2/0.5 | | 2.95 mV | 1.80 mV | 3.94 ns | 0.57 mV |
+| latch tail 2/0.5, cross-coupled pair twice as wide | | 2.71 mV | 1.45 mV | 5.52 ns | 1.63 mV |
+| the same, four times as wide | | 2.65 mV | 1.31 mV | 9.21 ns | 1.19 mV |
+| pair 28/4, followers 26/1.5, tail 2/0.5, PMOS cross pair 8/1 | 2.26 mV | 2.58 mV | 1.62 mV | 4.46 ns | 2.06 mV |
+| the same with res_xhigh_po loads 0.35/60 | 2.77 mV | 2.72 mV | 1.23 mV | 5.31 ns | 0.06 mV |
+| latch tail 3/0.5 (the design) | | 2.90 mV | 1.48 mV | 4.33 ns | 0.09 mV |
+
+The MIM capacitors held OP 0.27 V below TAIL through the clock edge at ff_hot (a scratch
+transient without mismatch), but the slower outputs kept part of the previous decision, so they
+were dropped. The poly loads of res_high_po have the same effect through their own substrate
+capacitance. The lower latch overdrive of a weaker latch tail cut the latch stage's share at
+ff_hot, which is where it grew, and the wider PMOS cross pair cut it further. The offset bench
+figures of the design at every corner are below.
 
 ## Decision kick at ff_hot
 
