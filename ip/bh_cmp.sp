@@ -24,8 +24,8 @@ XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.0
 XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ offset: matched to XMSP
 
 * preamplifier pair and tail
-XMT1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: two units of XMPB, 2.5 uA at tt
-XMT2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: second unit
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: two units of XMPB, 2.5 uA at tt
+XMT2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: second unit of XMT
 XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: WL 112 um2, 1.46 mV in weak inversion; lvt for the 1.25 V input at ss_cold
 XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: matched to XM1
 

@@ -348,7 +348,8 @@ transient without mismatch), but the slower outputs kept part of the previous de
 were dropped. The poly loads of res_high_po have the same effect through their own substrate
 capacitance. The lower latch overdrive of a weaker latch tail cut the latch stage's share at
 ff_hot, which is where it grew, and the wider PMOS cross pair cut it further. The offset bench
-figures of the design at every corner are below.
+(bench/offset.sp, 40 samples, schematic) gives 2.44 mV at tt, 2.40 mV at ss_cold, 2.72 mV at
+ss_hot and 2.77 mV at ff_hot.
 
 ## Decision kick at ff_hot
 
@@ -367,6 +368,11 @@ at 8.50 and 8.53 mV against 8.51 mV, so the step reaches FP through the pair's d
 and not through TAIL. Not yet mended: a neutralising capacitor from CLKB would cancel the kick at
 one corner only, because LT's step is 1.2-1.45 V at ff_hot and far smaller at ss_cold, and a keeper
 on LT draws current through the latch in every reset.
+
+With the enlarged preamplifier, the 450 kOhm loads and the weaker latch tail, OP stays 0.19 V
+below TAIL through the edge at ff_hot (scratch transient, no mismatch), and flash_kick reads
+3.68 mV at ff_hot with no code errors (schematic). This is still above 2 mV. The larger
+followers put more gate charge on VHOLD, which was not separated from the smaller step.
 
 ## Preamplifier loads without their temperature coefficient
 
@@ -466,3 +472,17 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
   every decision, took 49 s at tt, but the held input remembered the previous decision by about
   50 uV and moved two trips by 0.2 mV; the search keeps one run a step, with the sources
   altered in place.
+
+## Rows the offset redesign broke
+
+The design in "Offset redesign" meets offset_sigma at every corner but breaks other rows
+(schematic runs, one corner list each). The plate bench gives step_linearity 3.61 % and
+row_drift 1.32 mV at ff_hot, and plate_settle 0.069 mV at ss_cold, while tt holds (1.26 %,
+0.315 mV, 0.045 mV). The larger pair and followers bend the fine step again, as in "Larger
+followers bent the fine step". The sinks of 13.5 um2 load NB about four times as much, so
+bias_startup reads 3.55 % at tt and 100 % at ss_cold, where NB has not started at sample 2.
+The power bench reads 398.7 uW at tt against 300 uW, of which the comparators are about 290 uW
+(cmp_speed gives 19.4 uW each at tt). bias_spread holds at ff_hot (21.6 %), cmp_decision holds
+(4.33 ns at ss_cold), and the .noise estimate gives 0.30-0.42 mV rms. The sinks need a local
+bias that keeps their gates off NB, and the follower current must grow with the pair's gate
+load, which the power row does not allow at these sizes.
