@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from bolsterhold import figures
+from bolsterhold import figures, kit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "bh_seq.sv"
@@ -21,8 +21,8 @@ def broken_copy(folder, patch):
 
 def simulate(folder, sources, names):
     program = folder / "run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources],
-                   check=True, cwd=ROOT)
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources]
+                   + kit.verilog_arguments(), check=True, cwd=ROOT)
     result = subprocess.run(["vvp", "-n", str(program)], check=True, cwd=ROOT,
                             capture_output=True, text=True)
     return figures.read(result.stdout, names)
@@ -53,7 +53,8 @@ def test_the_logic_bench_passes_the_sequencer(tmp_path):
     assert result["checks"] > 1000
 
 
-@pytest.mark.parametrize("fault", ["seq_bin_end"])
+@pytest.mark.parametrize("fault", ["seq_bin_end", "seq_last_cover_only", "seq_row_ignores_select",
+                                   "seq_start_level"])
 def test_the_logic_bench_catches_the_planted_fault(tmp_path, fault):
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     result = logic_bench(tmp_path, broken_copy(tmp_path, patch))

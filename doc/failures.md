@@ -204,13 +204,52 @@ because the kit's and2_1 output TRK undershoots VSS. Four attempts followed, eac
    on drained the boost capacitor, so the pedestal rose to 5.3 mV and the INN pedestal
    difference to 5.4 mV. Reverted.
 4. XMbot at 4 um and XMdly2p at 0.84 um alone: 2.039 V with every other ff_hot figure met. This
-   is the design now.
+   was the design until the clock path went to thick oxide.
 
 The and2_1 alone, driven as in the bench at ff_hot, undershoots VSS by 51, 17, 5.6 and 1.9 mV
 and overshoots VDD by 74, 19, 6 and 2 mV into loads of 5, 30, 100 and 300 fF, so the inverter
 that takes TRK sees more than 1.98 V for any load the switch can present. The remaining kicks of
-20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail. The row stays
-open at ff_hot with 2.039 V as its best figure, and it is met at tt, ss_cold and ss_hot.
+20-55 mV are the Miller and channel charge of CMOS edges on nodes held at a rail.
+
+At 1.98 V the limit equals VDD, so no 1.8 V device between a clocked node and a rail can meet it.
+Every device of the clock path and of the boosted well is now a thick-oxide g5v0d10v5 device,
+judged against its 5 V rating by the relief_stress rows, and only XMsw and XMin stay 1.8 V
+devices. These attempts followed (track bench, ff_hot unless named):
+
+5. The boosted-well PMOS alone on thick oxide: 2.035 V (extracted), XMpon the worst at 2.035 V.
+6. The whole clock path on thick oxide at three times the thin widths (schematic): 1.847 V, but
+   the slower TRKB and gate fall gave a pedestal of -4.1 mV, a spread of 0.93 mV and an INN
+   difference of 5.0 mV. The kicks on the thick-oxide nodes grew to 2.11 V.
+7. Wider inverter, XMdis and XMrelief (schematic): spread 0.75 mV. The switch opened halfway up
+   the TRKB edge, and 16 ps earlier at VIN 1.2 V than at 0.6 V, so XCcomp's share reached VHOLD
+   by the input. XCcomp on TRKBD, which rises 0.6 ns after the opening, still gave 0.64 mV,
+   because the body effect cuts the channel charge at a higher VIN.
+8. A 1 x 1 um MIM from GATE to VHOLD (XCfeed) feeds through more at a higher VIN and cancels
+   that slope. With XCcomp at 3.1 x 3.1 um the schematic met every row at the four corners.
+9. The drawn switch then gave switch_ron 163 Ohm at ss_hot, because the thick-oxide devices
+   load GATE and BOTTOM more. A 24 x 24 um boost capacitor gives 143 Ohm.
+
+The extracted track bench now gives these figures:
+
+| Corner | device_stress | relief_stress | pedestal | spread | INN difference | settle |
+|---|---|---|---|---|---|---|
+| tt | 1.908 V | 2.914 V | 1.57 mV | 0.13 mV | 1.68 mV | 0.061 mV |
+| ss_cold | 1.770 V | 2.729 V | 0.83 mV | 0.42 mV | 1.08 mV | 0.320 mV |
+| ss_hot | 1.716 V | 2.660 V | 1.45 mV | 0.23 mV | 1.29 mV | 0.336 mV |
+| ff_hot | 1.874 V | 2.899 V | 0.73 mV | 0.16 mV | 2.13 mV | 0.082 mV |
+
+The thick-oxide devices see 2.02-2.08 V at ff_hot, XMdly1n and XMdly2n the most.
+
+## Boosted well without hvi
+
+BOOST reaches 2.83 V at VIN 1.2 V and 3.41 V at VIN 1.8 V (track bench, tt, extracted), but the
+first drawn switch put its three PMOS on BOOST in a plain n-well of 1.8 V devices. The kit asks
+every n-well above 1.8 V to be enclosed by hvi and spaced 2.0 um from other n-wells, and its
+KLayout deck finds a high-voltage well only by hvi, so the check passed. XMtop, XMconn and XMpoff
+are now pfet_g5v0d10v5, and the layout gives a well of thick-oxide PMOS its own hvi, 0.33 um of
+n-well around its diffusions, 0.8 um to the next p-tap and at least 2.0 um to the next n-well.
+The VDD well of the clock path is drawn the same way. Magic's full DRC style, which checks the
+high-voltage well spacing, and KLayout find no error, and LVS matches.
 
 ## Input charge of the preamplifier pair (R14, R15)
 
@@ -438,6 +477,30 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
 - OpenROAD matches only `*` and `?` in DONT_USE_CELLS, so bracket patterns that Yosys honoured
   let the resizer place the excluded drive strengths; each is spelled out.
 
+## Sequencer's converting power and output timing
+
+Each figure here comes from the flow bench (`sh flow/run.sh`) on the routed bh_seq, its power at
+tt from the logic bench's CONVERT stretch.
+
+- With every register but ERR, OVR and start_seen behind one sky130_fd_sc_hd__dlclkp, trk_en
+  came from the gated tree, 2.12 ns of clock and 1.38 ns of dfstp_1 at ss_n40C_1v60, and missed
+  its 4 ns budget by 0.32 ns. trk_en, C and F now have a clock gate of their own, and trk_en
+  arrives 3.29 ns after the edge (slack 0.215 ns).
+- report_power with a dump of the RTL gave 311 uW in CONVERT. Only the ports and the gate's pins
+  matched the netlist, so OpenSTA let every other register toggle at its default rate. The flow
+  now runs the logic bench on the routed netlist and reads the activity of every pin.
+- In zero-delay simulation the routed netlist failed 15,971 of the bench's 42,398 checks,
+  because registers at the end of the longer gated tree sampled the new value of registers on
+  the short free tree. With the kit's unit delay on its flip-flops (UNIT_DELAY) every check
+  passes.
+- The bench's code source drives CODE unknown for 14 ns of every sample, so each bit changed
+  four times a sample in the dump and the power read 94 uW. The source keeps CODE known through
+  the activity stretch, which gives 35 uW.
+- The clock tree builder matched the free clock to the gated trees with ten delay buffers,
+  11 uW that run while converting. With -no_insertion_delay and clkbuf_4 and clkbuf_8 only, the
+  converting power is 20.3 uW with the codes stepping across the window (21.2 uW with random
+  codes, a run outside the bench).
+
 ## Model parameter bench
 
 - The first parameter bench took 60 s a run against 15 s: about 13 ms of set-up for each MOS
@@ -457,6 +520,27 @@ model -j 2`) gave cal_error from 0.030 to 0.070 LSB on 74 of 80 runs and six mis
 - The first planted model fault (one fine group moved from bit 5 to bit 4) left the span at 63
   units and moved cal_error only to 0.244 LSB, because the count-based estimate absorbs a moved
   group. The fault leaves a group on VSS instead, which model_fine_span catches at 3.52 LSB.
+
+## Model against the channel on its own parameters
+
+The agreement model first took its fine step and held level from the channel run itself, so it
+never tested the parameters that cal_error uses. It now runs on the parameter bench's figures,
+made on the channel's netlist at the same corner without mismatch, and model_row_error compares
+the transition positions of the two rows. The first run (`signoff sim signoff/bolsterhold.toml
+channel --corner tt`, extracted core) gave model_row_error 0.42 mV against 0.3 mV, every
+transition of the model early. Two causes were found:
+
+- The parameter bench took each trip with INN on its ladder tap, while the flash decides against
+  an INN sampled with its own pedestal. The bench now samples the taps with the channel's tap
+  clock in its switch-and-hold run and moves each trip by its INN pedestal. The model's trips
+  then lie within 0.21 mV of the trip bench's at tt, against +0.32 mV at T1 and -0.91 mV at T15
+  before.
+- The model held 0.30 mV higher than the channel at every step of the row. Every leaf bench puts
+  a 20 fF wire estimate on VIN, and bh_channel had none; that capacitor takes the switch's charge
+  differently and raises the pedestal from 0.85 to 1.09 mV (the parameter bench's transient alone,
+  with and without it). bh_channel now carries the same estimate.
+
+The rerun gave model_row_error 0.126 mV and model_agreement 1.29 mV at tt.
 
 ## Bench run times
 
@@ -486,3 +570,51 @@ The power bench reads 398.7 uW at tt against 300 uW, of which the comparators ar
 (4.33 ns at ss_cold), and the .noise estimate gives 0.30-0.42 mV rms. The sinks need a local
 bias that keeps their gates off NB, and the follower current must grow with the pair's gate
 load, which the power row does not allow at these sizes.
+
+## Ladder power and tap recovery
+
+The ladder drew 61.8 uW at tt in the power bench (580 Ohm segments, 35 uA), because its
+segments had been cut to restore a 120 mV tap kick from an earlier comparator. With the input
+followers the kick into each INN is about 1 mV, and the part of it that depends on the decisions
+is a few microvolts. The taps bench (bench/taps.sp) flips every decision at samples 5 and 10
+and compares each INN 40 ns after TS rises, one sample after the flip, with the same point once
+the new decisions have repeated. The runs on the schematic with the tap switches unchanged gave:
+
+| Segment (tt) | ss_cold | ss_hot |
+| --- | --- | --- |
+| 576 Ohm (2.85/3.8 um) | 0.010 mV | not run |
+| 2.12 kOhm (1.41/8 um) | 0.066 mV | not run |
+| 1.43 kOhm (1.41/5 um) | 0.010 mV | 0.055 mV |
+| 1.20 kOhm (1.41/4 um) | 0.011 mV | 0.045 mV |
+
+The worst taps are 5 to 8 on the rising flip at ss_hot, where the 0.52 V input step also
+reaches the taps. The residual falls only slowly with the segment there, so the string is not
+the whole of it. The segments are now 1.2 kOhm with the original switches, which keeps the
+charge each switch injects into its INN. Two runs made while a trial bias generator was in
+place (below) are left out of the table: 1.43 kOhm gave 0.028 mV at ss_cold, and 2.12 kOhm
+with switches twice as wide gave 0.030 mV.
+
+With 1.2 kOhm segments the taps bench gives 0.0026, 0.0107, 0.0451 and 0.0013 mV at tt,
+ss_cold, ss_hot and ff_hot (schematic). The power bench at tt with the drawn hold array and
+switch gives 260.0 uW, of which the references take 29.9 uW (17.6 and 12.3 uW).
+
+## Bias generator scaled to its load
+
+The generator draws 23.1 uA at tt (41.6 uW) to put 6.4 uA into five NB units. Scaling it to
+15 uW was tried in scratch copies, with the bias bench at tt on the schematic:
+
+- Every device at 0.4 of its current with its area kept (W down and L up by the square root of
+  2.5), R1 and R2 2.5 times longer and two NB units gave 18.3 uW with a tail of 1.20 uA. With
+  XMP5 widened to 1.02 um the tail read 1.240 uA, bias_startup 0.91 % and bias_loop_settle
+  80 ns at tt, against 0.50 % and 62 ns before. Two NB units carry 2.5 uA into about 1 pF, so
+  the NB pole is 2.5 times slower.
+- The same with the start-up pull-up halved (four 16 um devices) left the tail 87 % short at
+  sample 2 (bias_startup 86.8 %).
+- Halving the loop's own current (L doubled in XMP1, XMP2, MN1, MN2 and R1) gave 15.4 uW,
+  bias_startup 52 % and bias_loop_settle 293 ns, because the mirror gate P is then driven by
+  half the current and carries the same gates.
+
+None met 15 uW with the start-up and the loop settling kept, so the generator is unchanged.
+The output branch wastes most of the current: the PMOS outputs carry 11.3 uA and XMN5 takes
+4.5 uA of it back. A generator that makes its CTAT share without that subtraction, or an NB
+node that needs less than about 50 uS to settle 1 pF within 100 ns, is still needed.
