@@ -11,23 +11,26 @@
 * its own level alone and not on the tap, the decision or the pair's steering. The followers sit
 * in an isolated p-well tied to their sources, so their bulk charge follows the input as well.
 
-* bias decoupling and the PMOS tail reference
+* bias decoupling, the PMOS tail reference and the local sink bias
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ decoupling: about 20 fF, holds NB through a decision
-XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: the geometry of the sinks and of the generator's XMNB units, 1.25 uA at tt
-XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ spread: WL 18 um2 holds the tail mismatch near 2 %; PB still follows NB at start-up
+XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=12 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: width of the generator's XMNB units, a quarter of their current, 0.34 uA at tt
+XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=6 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ mirror: a quarter of XMT; its mismatch sets the gain, not the offset
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
+XMPS NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=6 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ sink bias: half of XMPB
+XMDS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sink bias: 0.17 uA sets 1.05 uA in each sink, so NB carries no sink gate
+XMDS2 NSM NS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sink bias: lower half of XMDS, the kit's longest bin
 
 * input followers and their sinks
-XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ offset: WL 39 um2, 1.24 mV; bootstrapped, so its gate charge follows INP
-XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=26 l=1.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ offset: matched to XMFP
-XMSP FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ offset: WL 13.5 um2, 1.29 mV of VT, about 0.87 mV at the input; 1.5 units, 1.65 uA
-XMSN FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ offset: matched to XMSP
+XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ offset: WL 30 um2, 1.41 mV; bootstrapped, so its gate charge follows INP
+XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ offset: matched to XMFP
+XMSP FP NS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 15 um2, 1.23 mV of VT at 0.25 V overdrive, about 0.35 mV at the input; 1.05 uA
+XMSN FN NS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: matched to XMSP
 
 * preamplifier pair and tail
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: two units of XMPB, 2.5 uA at tt
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: four times XMPB, 1.25 uA at tt
 XMT2 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail: second unit of XMT
-XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: WL 112 um2, 1.46 mV in weak inversion; lvt for the 1.25 V input at ss_cold
-XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ offset: matched to XM1
+XM1 OM FP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ offset: WL 84 um2, 1.68 mV in weak inversion; lvt for the 1.25 V input at ss_cold
+XM2 OP FN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ offset: matched to XM1
 
 * Load each side with a 2 kOhm/sq poly resistor at half the earlier value, so the tail runs
 * twice the current at the same gain. res_high_po of the same value settles too slowly after a
