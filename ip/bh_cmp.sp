@@ -12,21 +12,21 @@
 * in an isolated p-well tied to their sources, so their bulk charge follows the input as well.
 
 * Take the PMOS reference and the sink bias from one small branch each. NB then carries one
-* 9 um2 gate a comparator, and the sinks' overdrive is set here rather than by the generator.
+* 4.5 um2 gate a comparator, and the sinks' overdrive is set here rather than by the generator.
 
 * bias decoupling, the PMOS tail reference and the local sink bias
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ decoupling: about 20 fF, holds NB through a decision
-XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: width of the generator's XMNB units at twice their length, 0.65 uA at tt
+XMBP PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: width of the generator's XMNB units at twice their length, 0.66 uA at tt
 XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2.35 l=3 ad=0.6815 as=0.6815 pd=5.28 ps=5.28 $ mirror: sets XMT to 1.25 uA at tt; its mismatch sets the gain, not the offset
 XCPB PB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ decoupling: about 10 fF against the tail's swing
-XMPS NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink bias: a sixth of XMPB, 0.17 uA
-XMDS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sink bias: sets 1.1 uA in each sink, so NB carries no sink gate
+XMPS NS PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink bias: 0.23 uA into XMDS
+XMDS NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sink bias: sets 1.04 uA in each sink, so NB carries no sink gate
 XMDC VSS NS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ decoupling: about 60 fF holds NS against the followers' swing through the sinks
 
 * input followers and their sinks
 XMFP FP INP VDD FP sky130_fd_pr__nfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ offset: WL 30 um2, 1.41 mV; bootstrapped, so its gate charge follows INP
 XMFN FN INN VDD FN sky130_fd_pr__nfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=41.58 ps=41.58 $ offset: matched to XMFP
-XMSP FP NS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 15 um2, 1.23 mV of VT at 0.23 V overdrive, about 0.4 mV at the input; 1.1 uA
+XMSP FP NS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: WL 15 um2, 1.23 mV of VT at 0.23 V overdrive, about 0.4 mV at the input; 1.04 uA
 XMSN FN NS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ offset: matched to XMSP
 
 * preamplifier pair and tail

@@ -559,17 +559,96 @@ The rerun gave model_row_error 0.126 mV and model_agreement 1.29 mV at tt.
 
 ## Rows the offset redesign broke
 
-The design in "Offset redesign" meets offset_sigma at every corner but breaks other rows
-(schematic runs, one corner list each). The plate bench gives step_linearity 3.61 % and
-row_drift 1.32 mV at ff_hot, and plate_settle 0.069 mV at ss_cold, while tt holds (1.26 %,
-0.315 mV, 0.045 mV). The larger pair and followers bend the fine step again, as in "Larger
-followers bent the fine step". The sinks of 13.5 um2 load NB about four times as much, so
-bias_startup reads 3.55 % at tt and 100 % at ss_cold, where NB has not started at sample 2.
-The power bench reads 398.7 uW at tt against 300 uW, of which the comparators are about 290 uW
-(cmp_speed gives 19.4 uW each at tt). bias_spread holds at ff_hot (21.6 %), cmp_decision holds
-(4.33 ns at ss_cold), and the .noise estimate gives 0.30-0.42 mV rms. The sinks need a local
-bias that keeps their gates off NB, and the follower current must grow with the pair's gate
-load, which the power row does not allow at these sizes.
+The first offset design met offset_sigma at every corner but broke power (398.7 uW at tt),
+bias_startup, step_linearity and row_drift at ff_hot, plate_settle at ss_cold and flash_kick at
+ff_hot. The second round ("Comparator power and its sink bias" and "Decision kick and FP
+settling, second round") gives the following on the schematic, one bench run a corner list.
+
+| row | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|
+| offset_sigma (40 samples) | 2.60 mV | | | 3.36 mV | offset bench, ff_hot with the dummies, tt without |
+| flash_kick | 1.17 mV | 1.37 mV | 2.09 mV | 1.90 mV | flash_kick bench |
+| step_linearity | 2.01 % | 2.27 % | | 1.94 % | plate bench without the dummies |
+| row_drift | 0.88 mV | 0.25 mV | | 5.17 mV | plate bench without the dummies |
+| plate_settle | 0.014 mV | 0.013 mV | | 0.023 mV | plate bench without the dummies |
+| power | 293.7 uW | | | | power bench |
+| bias_startup | 95.1 % | 97.0 % | 84.4 % | 36.2 % | bias bench without the dummies |
+| bias_slow_start | 0.0004 % | 0 % | 6.41 % | 0.0001 % | bias bench without the dummies |
+| bias_loop_settle | 79.0 ns | 94.6 ns | 196 ns | 54.4 ns | bias bench without the dummies |
+| cmp_decision | 2.23 ns | 4.06 ns | 3.55 ns | 2.00 ns | cmp_speed bench |
+| hysteresis (no row) | 0.73 mV | 0.38 mV | 3.49 mV | 2.22 mV | cmp_speed bench |
+| noise estimate (no row) | 0.31 mV | 0.25 mV | 0.39 mV | 0.42 mV | cmp_noise bench |
+
+`make offset-split` (20 samples, schematic) gives a preamplifier offset of 2.72 mV and a whole
+comparator offset of 2.81 mV at tt, with 1.07 mV added by the latch stage, and 2.85, 3.32 and
+2.05 mV at ff_hot. The hysteresis at the hot corners was 1.35 and 2.15 mV (ff_hot and ss_hot,
+cmp_speed bench) on the design with the 0.34 uA PB branch and no dummies, and its cause is not
+yet known. The first offset design gave 0.09 mV at ss_cold.
+
+The dummies touch neither the bias nor, in a scratch plate run at tt (2.00 %, 0.88 mV,
+0.015 mV), the plate rows. Still open are row_drift at tt and ff_hot, flash_kick at ss_hot, the
+bias rows and the hysteresis at the hot corners. The tail reaches only 5 % of its value at the
+second sample of the 1 us ramp at tt. PB (0.65 uA into about 0.4 pF of mirror gates) and NB,
+which now carries about a sixth of its earlier gate load, were not separated as its cause. The drift needs FP to settle faster than its weak
+inversion follower allows at 1.04 uA with the 84 um2 pair, and the power row leaves no room for
+more sink current.
+
+## Comparator power and its sink bias
+
+The first offset design drew 19.1 uW a comparator at tt (a scratch copy of the cmp_speed deck,
+second sample), against 11.9 uW for the first follower comparator. Its static current was
+8.3 uA, because the 2.25/6 um sinks ran 2.26 uA each and not the 1.65 uA their geometry
+suggested, and the PB branch burnt 1.25 uA to bias the tail. The comparator now biases its sinks
+from a local diode (XMDS), fed with 0.17 uA by XMPS from PB, so NB drives only XMBP's gate. The
+sinks (1.5/10 um) run 1.04 uA at tt with 0.23 V of overdrive, so their mismatch reaches the
+input as about 0.4 mV. The pair shrank to 21/4 um (84 um2) and the followers to 20/1.5 um
+(30 um2).
+
+A PB branch of 0.34 uA (XMBP 0.75/12 um) gave 286.3 uW in the power bench at tt, but PB then
+settled so slowly that bias_loop_settle read 102-437 ns and bias_slow_start failed at three
+corners (bias bench, schematic). The branch now runs 0.65 uA (XMBP 0.75/6 um, XMPB 2.35/3 um),
+and the comparator draws 14.0 uW at tt in the scratch deck. An unconnected half of the sink
+diode, left on NS by an edit, turned out to hold the plate rows. Without it the plate bench gave
+step_linearity 3.69 %, 3.47 % and 5.70 % at tt, ss_cold and ff_hot. XMDC (1/7 um) now
+decouples NS with about 60 fF, and step_linearity reads 2.01 %, 2.27 % and 1.94 % (schematic).
+
+## Decision kick and FP settling, second round
+
+With the smaller design the kick did not change (flash_kick 3.71 mV at ff_hot, 1.08 mV at tt,
+schematic), and row_drift at ff_hot rose to 3.68 mV against 1.32 mV before. A scratch copy of
+the plate deck at ff_hot with comparator 8's nodes saved shows the cause of the drift. After the
+coarse move at 695 ns, FP still rises from 0.767 V at the first decision (749 ns) to 0.7765 V at
+850 ns with a time constant of about 25 ns, and VHOLD follows it through the followers' gate
+capacitance by 3.6 mV. The follower runs in weak inversion, so the time constant is its gate load
+times n UT over the sink current. Halving the pair (10.5/4 um) or the followers (10/1.5 um) each
+cut the drift to 1.19 mV in the same deck, so the two loads share it about equally. The trials
+below are scratch copies of the staged bench decks with only the comparator changed (ff_hot,
+schematic, no mismatch) unless a run is named. The rows marked NS open were made without NS
+decoupling and do not show the dummy's effect on the plate rows.
+
+| trial | flash_kick | row_drift | step_linearity | other |
+|---|---|---|---|---|
+| pair 10.5/8 um, same area, TAIL 0.13 V higher | 2.62 mV | | | |
+| the same with 40 fF MIM on FP and FN | 2.32 mV | | | |
+| pair 10.5/8 um with its n-well on TAIL | 26.5 mV | 15.5 mV | 3.03 % | |
+| PMOS dummy of XLP's size on OP and OM, channel on CLKB | 2.19 mV | | | |
+| dummy of half XLP's width | 1.85 mV | | | |
+| half dummy with the pair 10.5/8 um | 1.76 mV | | | |
+| half dummy, sinks 1.3 uA | | 2.17 mV | 1.90 % | |
+| half dummy, sinks 1.5 uA, NS open | | 1.57 mV | 3.53 % | tt: 0.38 mV, 2.17 %; 15.5 uW a comparator |
+| the same with the cross pair 4/1 um | | | | offset bench 3.57 mV at ff_hot (40 samples), power bench 298.1 uW at tt |
+| tail 1.25 uA, loads 0.35/120 um, sinks 1.6 uA, NS open | | 1.03 mV | 7.29 % | hysteresis 0.92 mV at ss_cold |
+| the design: half dummy, NS decoupled, PB branch 0.65 uA | 1.89 mV | | | tt: 0.88 mV, 2.00 % |
+
+The dummy takes back the charge that the latch pair's channel puts on OP and OM when LT rises,
+and so keeps them clear of TAIL at ff_hot. It raised the offset at ff_hot from 3.07 to 3.25 mV
+on the design with the slow PB branch (offset bench, 40 samples). The trial with the n-well on
+TAIL was dropped without finding its cause. The pair's drain junctions to that well would
+conduct if OP jumped more than a diode drop above TAIL, which was not checked. A regular-VT pair
+of 10/3 um (30 um2) would match as well as the lvt pair at a third of its gate area, but at
+ss_cold its tail starved (22 nA at a 1.06 V input in a DC operating point). Sinks that settle FP
+in time at ff_hot cost more than the power row allows with the 8/1 um cross pair, and the 4/1 um
+cross pair loses the offset row, so row_drift at ff_hot stays open.
 
 ## Ladder power and tap recovery
 
