@@ -578,6 +578,11 @@ settling, second round") gives the following on the schematic, one bench run a c
 | cmp_decision | 2.23 ns | 4.06 ns | 3.55 ns | 2.00 ns | cmp_speed bench |
 | hysteresis (no row) | 0.73 mV | 0.38 mV | 3.49 mV | 2.22 mV | cmp_speed bench |
 | noise estimate (no row) | 0.31 mV | 0.25 mV | 0.39 mV | 0.42 mV | cmp_noise bench |
+| trip_end_shift | | | | 0.42 mV (worst) | trip bench, drawn hold and switch |
+| inn_history | 0.053 mV | 0.62 mV | 2.30 mV | 0.44 mV | taps bench, drawn hold and switch |
+| track_settle | | | 6.07 mV (worst) | | track bench, schematic, 1.12 mV the least |
+| pedestal_spread | | | 5.10 mV (worst) | | track bench, schematic, two corners outside |
+| inn_pedestal | | | | 2.31 mV (worst) | track bench, schematic |
 
 `make offset-split` (20 samples, schematic) gives a preamplifier offset of 2.72 mV and a whole
 comparator offset of 2.81 mV at tt, with 1.07 mV added by the latch stage, and 2.85, 3.32 and
@@ -587,7 +592,10 @@ yet known. The first offset design gave 0.09 mV at ss_cold.
 
 The dummies touch neither the bias nor, in a scratch plate run at tt (2.00 %, 0.88 mV,
 0.015 mV), the plate rows. Still open are row_drift at tt and ff_hot, flash_kick at ss_hot, the
-bias rows and the hysteresis at the hot corners. The tail reaches only 5 % of its value at the
+bias rows, the hysteresis at the hot corners, inn_history at every corner, and track_settle and
+pedestal_spread. The last three were not run on the first offset design after the merge, so
+how much of them this comparator causes is not known. The track bench failed on the drawn
+switch because build/layout predates the merged bootstrap, so it ran on the schematic. The tail reaches only 5 % of its value at the
 second sample of the 1 us ramp at tt. PB (0.65 uA into about 0.4 pF of mirror gates) and NB,
 which now carries about a sixth of its earlier gate load, were not separated as its cause. The drift needs FP to settle faster than its weak
 inversion follower allows at 1.04 uA with the 84 um2 pair, and the power row leaves no room for
