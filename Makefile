@@ -16,7 +16,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_CELLS := -DFUNCTIONAL -DUNIT_DELAY= $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 .PHONY: test unit logic-sim logic logic-bench reset-test flow signoff channel cosim clean layout \
-	layout-draw crossings datasheet cal-model
+	layout-draw crossings datasheet cal-model offset-split
 
 test: unit logic-sim signoff
 
@@ -100,6 +100,10 @@ CROSSING_BENCHES := bootsw_ron hold_array trip bias cmp_speed enc
 crossings:
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		--samples 0 --out build/crossings
+
+# each comparator's preamplifier offset against its whole offset, 20 samples at tt and ff_hot
+offset-split:
+	$(PYTHON) -m bolsterhold.offset_split build/offset_split tt,ff_hot 20
 
 # doc/datasheet.md and its plots from the last `make test` run in build/
 datasheet:
