@@ -710,6 +710,19 @@ ss_cold its tail starved (22 nA at a 1.06 V input in a DC operating point). Sink
 in time at ff_hot cost more than the power row allows with the 8/1 um cross pair, and the 4/1 um
 cross pair loses the offset row, so row_drift at ff_hot stays open.
 
+## Comparator kept after two redesigns
+
+Neither redesign above is in ip/bh_cmp.sp, which keeps the comparator with the 12 um2 lvt pair.
+The first met offset_sigma at every corner but took the channel to 398.7 uW and broke
+bias_startup, step_linearity, row_drift, plate_settle and flash_kick. The second met offset_sigma
+(2.60 mV at tt, 3.36 mV at ff_hot), power (293.7 uW), step_linearity and plate_settle, but broke
+row_drift (0.88 mV at tt, 5.17 mV at ff_hot), bias_startup at every corner, inn_history at every
+corner, track_settle (1.12-6.07 mV) and flash_kick at ss_hot (2.09 mV). Both come back to the
+same trade: the pair's area that matching asks for (84-112 um2 of lvt gate) is a capacitance
+that the followers must slew after every move of VHOLD, and the follower current that would make
+FP settle within a sample does not fit the power row with the bias and ladder that the channel
+needs. offset_sigma and flash_kick at ff_hot stay open with the kept comparator's figures.
+
 ## Ladder power and tap recovery
 
 The ladder drew 61.8 uW at tt in the power bench (580 Ohm segments, 35 uA), because its
