@@ -677,3 +677,80 @@ res_high_po and VGS/R2 moves with the threshold by only VT/VGS, an estimate of a
 between ss and ff. A larger CTAT share does not help: moving the PTAT share from 37 % to 20 %
 took ff_hot from +20 % to +16 % but ss_hot from -11 % to -15 %. The generator stays as it was
 until the corner spread and the precharge release are solved.
+
+## Hold ripple at 10 MHz
+
+hold_ripple_10mhz reads 1.384 mV at tt against its stretch limit of 0.2 mV, and hold_ripple
+reads 1.245 mV at 1 MHz against 0.5 mV (`signoff sim signoff/bolsterhold.toml hold --corner tt
+--samples 0 --out build/sim/h -j 1`, extracted bh_bootsw and bh_hold, schematic bh_cmp, bh_bias
+and bh_ladder). The four 10 MHz phases read 0.730, 1.271, 0.761 and 1.384 mV.
+
+The path from VDD to VHOLD was traced with an .ac on a scratch copy of that run's deck. The
+switch is open and the comparators are reset, as at the start of a hold. VHOLD and each INN are
+held at their levels (0.9 V and the taps) through 100 MOhm, which is negligible against the
+node's 4.8 kOhm at 10 MHz. Each VDD terminal of the deck goes to one of twelve sources, one a
+path, so a path can be driven alone or cut by leaving its source quiet. The figures are the
+amplitude on VHOLD for 50 mV on VDD.
+
+| path (VDD terminal) | alone, 10 MHz | share | total with it cut | alone, 1 MHz |
+|---|---|---|---|---|
+| follower drains (XMFP of 15 comparators) | 0.514 mV | 50 % | 0.508 mV | 0.505 mV |
+| preamplifier pair wells (XM1, XM2 bulk) | 0.423 mV | 29 % | 0.725 mV | 0.043 mV |
+| TRKBD driver (XMdly2p in bh_bootsw) | 0.298 mV | 27 % | 0.686 mV | 0.298 mV |
+| bias generator (bh_bias, through NB) | 0.083 mV | -6.5 % | 0.975 mV | 0.033 mV |
+| preamplifier tail and mirror (XMT, XMPB, XCPB) | 0.010 mV | -1 % | 0.924 mV | 0.001 mV |
+| rest of bh_bootsw | 0.005 mV | 0.6 % | 0.910 mV | 0.005 mV |
+| FN follower drains | 0.002 mV | 0.1 % | 0.914 mV | below 0.001 mV |
+| plate drivers and their buffers | 0.001 mV | 0.1 % | 0.914 mV | below 0.001 mV |
+| latches, clock inverters, SR latches | 0.001 mV | 0 % | 0.915 mV | below 0.001 mV |
+| ladder, comparator clock buffer, track gate | below 0.0001 mV | 0 % | 0.915 mV | below 0.001 mV |
+| all | 0.915 mV | 100 % | | 0.780 mV |
+
+The share is the part of each path in phase with the total, so the shares add up to 100 %. The
+paths do not add in magnitude because the well path leads the others by about 80 degrees. With
+the comparators in their decision state no figure moved by more than 0.003 mV.
+
+- The follower drains couple through the Cgd of each XMFP, about 34 fF in all against the node's
+  3.3 pF, and the path is flat with frequency. The estimate of 30 fF on 3.2 pF holds, but it gives
+  0.47 mV for 50 mV and not 1 mV.
+- The pair's n-wells on VDD move the channel of XM1 under its gate, and the charge reaches FP,
+  which the follower drives from about 30 kOhm. FP then moves VHOLD through the follower's
+  gate-source capacitance, so the path grows with frequency.
+- XMdly2p holds TRKBD on VDD through the whole hold, so XCcomp couples VDD straight into VHOLD.
+- The bias generator's path through NB and the follower sinks opposes the others.
+
+A scratch transient of the same deck with one track and a 360 ns hold (comparators reset, the
+bench's phases 90 and 270) gives a sine of 0.915 mV on VHOLD from 150 to 400 ns, against 0.915 mV
+from the .ac.
+
+The bench reads more than the sine because its window begins at 41.0 ns, inside the opening.
+Until 42.5 ns VHOLD still rises by about 10 mV as XCcomp's charge arrives through TRKBD, and
+VDD moves the instant of that edge. At 1 MHz this edge alone makes the row's figure: in sample 9
+VHOLD is 1.24 mV off at 41.0 ns and 0.15 mV off at 43 ns. In a scratch copy of the bench with
+the window started at 43 ns, hold_ripple reads 0.399 mV and hold_ripple_10mhz 1.076 mV at tt.
+The 10 MHz figure is then the 0.915 mV sine plus the step that the opening leaves from the
+ripple VHOLD carried in track. The bench was not changed.
+
+### Mend proposed for the follower drains
+
+Both followers' drains (XMFP and XMFN, so that their drain voltages stay equal) go to a rail fed
+from VDD through a res_high_po of 1 x 16 um (about 5.6 kOhm) and decoupled by 24 nfet_01v8
+gates of 10 x 10 um (about 20 pF, 2400 um2). The rail carries the 30 followers' 37 uA and sits at
+1.59 V at tt. In scratch copies of the deck at tt this gives:
+
+| run | without | with the filter |
+|---|---|---|
+| .ac, follower path at 10 MHz | 0.514 mV | 0.078 mV |
+| .ac, total at 10 MHz | 0.915 mV | 0.468 mV |
+| .ac, total at 1 MHz | 0.780 mV | 0.662 mV |
+| hold bench copy, hold_ripple_10mhz | 1.384 mV | 1.397 mV |
+| hold bench copy, hold_ripple_10mhz from 43 ns | 1.076 mV | 0.590 mV |
+| hold bench copy, hold_ripple from 43 ns | 0.399 mV | 0.354 mV |
+
+The filter alone does not reach 0.2 mV, and the bench's own figure stays on the opening edge.
+With the pair's wells also tied to TAIL the .ac total at 10 MHz falls to 0.235 mV, and the TRKBD
+path (0.298 mV alone) is then most of it. A quiet TRKBD as well would leave 0.078 mV. These two
+were run as .ac only, on the schematic bh_cmp, whose model leaves out the well's capacitance to
+the substrate that a well on TAIL adds there. The filter was not run at the other corners or in
+the track, startup, offset or kick benches. Its 112 ns time constant at power-up needs the
+startup bench.
