@@ -720,8 +720,8 @@ the comparators in their decision state no figure moved by more than 0.003 mV.
 - The bias generator's path through NB and the follower sinks opposes the others.
 
 A scratch transient of the same deck with one track and a 360 ns hold (comparators reset, the
-bench's phases 90 and 270) gives a sine of 0.915 mV on VHOLD from 150 to 400 ns, against 0.915 mV
-from the .ac.
+bench's phases 90 and 270) gives a sine of 0.915 and 0.914 mV on VHOLD from 150 to 400 ns,
+against 0.915 mV from the .ac.
 
 The bench reads more than the sine because its window begins at 41.0 ns, inside the opening.
 Until 42.5 ns VHOLD still rises by about 10 mV as XCcomp's charge arrives through TRKBD, and
