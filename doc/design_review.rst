@@ -5,8 +5,10 @@ The plan was reviewed before design work began, by reading alone, against the sp
 Each finding below names its failing case, its severity, the fix that the design carries and
 the bench or run that covers it. A second reading added R11 and one case that restates it
 (C1). The first circuit was then reviewed by running it as a new user would and by reading its
-netlists and waveforms (R13-R18), and the repaired plan was read once more (R19-R23). No limit
-of the specification was eased for any of them.
+netlists and waveforms (R13-R18), and the repaired plan was read once more (R19-R23). The
+corrected front end, the drawn core, the model and the sequencer were then run and read again
+(R24-R33), and the changed plan once more (R34-R38). No limit of the specification was eased for
+any of them.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +212,115 @@ of the specification was eased for any of them.
        pull-up.
      - ``bias`` bench (start-up on 1 us and 100 us ramps, the VDD at which the tail comes
        within 1 % at ss_cold)
+   * - R24
+     - tt and ss_cold, 20 samples: the offset is the preamplifier's (5.59 mV) more than the
+       latch's (1.18 mV), on lvt devices whose matching constant is about twice the regular
+       ones'. The lvt pair of 12 um2 alone gives 4.45 mV.
+     - blocks a row
+     - Two redesigns met offset_sigma (an lvt pair of 84-112 um2, followers of 30-39 um2, sinks
+       biased from a local diode) but broke power, row_drift, the bias start-up, track_settle
+       and inn_history, because the followers cannot slew the larger pair's gate within a
+       sample on the current that the power row allows. The 12 um2 comparator is kept and
+       offset_sigma stays open.
+     - ``offset`` bench (offset_sigma, 40 samples, four corners); ``make offset-split`` (per
+       sample preamplifier and whole offset at tt and ff_hot, outside CI)
+   * - R25
+     - ff_hot: the latch tail's step at the clock edge takes OP to within 10 mV of TAIL, so the
+       pair leaves saturation, the full offset reads 8.53 mV and flash_kick 8.28 mV.
+     - blocks rows
+     - Half-width dummy devices on OP and OM, their channels on CLKB, took flash_kick at ff_hot
+       from 8.28 to 1.90 mV in the second redesign of R24, which was not taken; flash_kick at
+       ff_hot stays open.
+     - ``offset`` and ``flash_kick`` benches at ff_hot
+   * - R26
+     - tt power bench: the bias generator takes 41.9 uW to deliver 6.4 uA into NB, and the
+       580 Ohm ladder 61.8 uW as counted, for a tap kick that the followers removed.
+     - risks a row
+     - The ladder's segments are 1.2 kOhm (29.9 uW as counted). The bias generator takes its CTAT share from the VGS of a short lvt device over R2,
+       mirrored into NB without subtraction, with an NB precharge at start-up: 14.1 uW at tt
+       against 41.6 uW.
+     - ``power`` bench at tt; ``taps`` bench (inn_history) and ``trip`` bench (trip_end_shift)
+   * - R27
+     - tt, the model row with its fine step scaled by 0.93: widths 13, 23 and 7 against 13, 22
+       and 6 print 1.303 mV and pass, because the agreement model took its step and held level
+       from the channel run itself.
+     - voids a row
+     - The agreement model runs on the parameter bench's figures, made on the channel's netlist
+       at the same corner without mismatch, noise off. The parameter bench now takes each trip
+       with its INN sampled as in the flash and the pedestal from a clocked switch-and-hold run,
+       and bh_channel carries the same input wire estimate as the leaf benches.
+     - ``channel`` bench (model_agreement and the project row model_row_error)
+   * - R28
+     - The model read ``share_f5 3.93O2e-02`` as 3.93 and ``trip5 8,386e-01`` as 8 V, ignored a
+       repeated name, and typed the held and pedestal levels twice.
+     - voids a check
+     - bh_model.sv and bolsterhold/model.py refuse a line that is not a name and one number,
+       and a repeated name. The levels are printed by the parameter bench and read from the
+       parameter file. ``make cal-model PARAMS=FILE`` calibrates on a given file and refuses a
+       garbled one before anything runs.
+     - tests/test_model.py (garbled, repeated and missing parameters in Python and in Icarus)
+   * - R29
+     - The logic bench passed bh_seq with ``missing ||`` removed, with ``row <= 4'd0`` in ROW
+       mode and with a level-sensitive start.
+     - hides faults
+     - New vectors put bin 1, and bin 7, in no row while bin 14 is covered; row runs at levels
+       9 and 15 are checked every cycle with start held high across their end.
+     - ``logic`` bench; the three slips are faults seq_last_cover_only, seq_row_ignores_select
+       and seq_start_level
+   * - R30
+     - Every output had 80 ns in the flow, while trk_en must settle within about 5 ns of
+       CK_CMP falling; the slow corner was hot only.
+     - risks a row
+     - trk_en has 4 ns (output delay 96 ns) and C and F 14 ns (86 ns), each less 1 ns of glue;
+       the flow repairs and judges ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+     - ``flow`` bench (setup_slack over both slow corners, hold_slack over all three)
+   * - R31
+     - OpenROAD's report_power on the routed bh_seq at tt gave 761 uW, outside every figure.
+     - unstated
+     - Two sky130_fd_sc_hd__dlclkp cells gate every register but ERR, OVR and the start edge's
+       while converting; the flow bench reads the routed netlist's power from the logic bench's
+       activity.
+     - ``flow`` bench (project row seq_power, at most 30 uW)
+   * - R32
+     - tt track bench: BOOST reaches 3.40 V at VIN 1.8 V in an n-well without hvi.
+     - breaks a rule
+     - The devices on BOOST are pfet_g5v0d10v5 in their own hvi well, 2 um from other n-wells.
+     - ``bh_bootsw`` configuration (KLayout and Magic DRC, LVS); ``track`` bench (relief_stress
+       rows on the thick-oxide devices)
+   * - R33
+     - The README's core picture showed 11 columns from before Ch grew to 416 units, and no
+       picture told the bits apart; ci-budget quoted a run made under load.
+     - misleads
+     - ``make datasheet`` draws the pictures from the run's GDS, each MIM unit coloured by the
+       plate net named in its GDS property. Bench times are taken from the CI run on an idle
+       machine.
+     - tests/test_datasheet.py; the bench times that ``make test`` prints
+   * - R34
+     - ss_cold: a pfet_01v8 pair behind the lvt followers keeps 13 mV across the tail at tap 15.
+     - blocks rows
+     - The pair stays pfet_01v8_lvt and buys its matching with area.
+     - ``trip`` and ``offset`` benches at ss_cold
+   * - R35
+     - tt: the 8/1.5 um followers and 0.75/3 um sinks spend 2.6 mV before the pair.
+     - risks a row
+     - Followers of 30-39 um2 and sinks of 13.5 um2 were tried in the redesigns of R24 and
+       were not taken (see R24).
+     - ``offset`` bench; ``plate`` bench (step_linearity, row_drift)
+   * - R36
+     - With only the table, sums and counts gated, 52 flip-flops still clock, about 35 uW.
+     - risks a row
+     - The control and output bits are gated too; a second gate cell serves trk_en, C and F.
+     - ``flow`` bench (seq_power)
+   * - R37
+     - ss_cold: transitions 0.75 mV off with opposite signs make widths two steps apart while
+       each passes 0.75 mV.
+     - voids a row
+     - model_row_error compares the transition positions of the two rows, each from its own
+       held values and trip points, at most 0.3 mV.
+     - ``channel`` bench (model_row_error)
+   * - R38
+     - ss_cold: 2.21 kOhm segments with today's tap switches leave 0.43 mV at tap 8 after 40 ns.
+     - risks rows
+     - Segments of 1.2 kOhm with the switches unchanged; a taps bench flips every decision and
+       judges the part of the residual that depends on earlier decisions.
+     - ``taps`` bench (project row inn_history, at most 0.05 mV)
