@@ -151,6 +151,60 @@ let window = time gt 10n
 * judge the 1.8 V devices against 1.98 V
 let stress = 0
 let vbsmin = 0
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
+let pair2 = vecmax(window * abs(v(trk) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkb) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkb) + 0 - abs(v(xsw.trkb) - 0)) / 2))
+echo "stress of XMinvn: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
+let pair2 = vecmax(window * abs(v(trk) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkb) + v(vdd) + abs(v(xsw.trkb) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMinvp: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkd) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkd) + 0 - abs(v(xsw.trkd) - 0)) / 2))
+echo "stress of XMdly1n: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkd) + v(vdd) + abs(v(xsw.trkd) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMdly1p: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
+let pair2 = vecmax(window * abs(v(xsw.trkd) - 0))
+let pair3 = vecmax(window * abs(v(xsw.trkbd) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.trkbd) + 0 - abs(v(xsw.trkbd) - 0)) / 2))
+echo "stress of XMdly2n: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
+let pair2 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
+let pair3 = vecmax(window * abs(v(xsw.trkbd) - v(vdd)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.trkbd) + v(vdd) + abs(v(xsw.trkbd) - v(vdd))) / 2 - v(vdd)))
+echo "stress of XMdly2p: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.gate) - v(vin)))
 let pair2 = vecmax(window * abs(v(xsw.gate) - v(vhold)))
 let pair3 = vecmax(window * abs(v(vin) - v(vhold)))
@@ -158,6 +212,33 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * (0 - (v(vin) + v(vhold) - abs(v(vin) - v(vhold))) / 2))
 echo "stress of XMsw: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(vdd)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(vdd) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(vdd) + v(xsw.boost) + abs(v(vdd) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMtop: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkbd) - v(xsw.bottom)))
+let pair2 = vecmax(window * abs(v(xsw.trkbd) - 0))
+let pair3 = vecmax(window * abs(v(xsw.bottom) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.bottom) + 0 - abs(v(xsw.bottom) - 0)) / 2))
+echo "stress of XMbot: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.pgate) - v(xsw.gate)))
+let pair2 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.gate) + v(xsw.boost) + abs(v(xsw.gate) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMconn: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
@@ -169,13 +250,49 @@ let body = vecmin(window * (0 - (v(xsw.bottom) + v(vin) - abs(v(xsw.bottom) - v(
 echo "stress of XMin: $&device V, body $&body V"
 let stress = (stress + device + abs(stress - device)) / 2
 let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * ((v(xsw.pgate) + v(xsw.boost) + abs(v(xsw.pgate) - v(xsw.boost))) / 2 - v(xsw.boost)))
+echo "stress of XMpoff: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(trk) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(trk) - v(xsw.bottom)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
+echo "stress of XMpon: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
+let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
+let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
+echo "stress of XMpkeep: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
+let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.relief)))
+let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
+let pair3 = vecmax(window * abs(v(xsw.relief) - 0))
+let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
+let device = (device + pair3 + abs(device - pair3)) / 2
+let body = vecmin(window * (0 - (v(xsw.relief) + 0 - abs(v(xsw.relief) - 0)) / 2))
+echo "stress of XMdis: $&device V, body $&body V"
+let stress = (stress + device + abs(stress - device)) / 2
+let vbsmin = (vbsmin + body - abs(vbsmin - body)) / 2
 echo "stress_max_v = $&stress"
 echo "vbs_min_v = $&vbsmin"
 
-* judge the thick-oxide devices against their own rating
-* The kit rates nfet_g5v0d10v5 and pfet_g5v0d10v5 at 5 V on the gate and 10.5 V on the drain
-* ("10.5V Vds, 5V Vgs", $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md). The table
-* gives no body rating, so their rows hold all three pairs and the body to the 5 V gate rating.
+* judge the thick-oxide relief device against its own rating
+* The kit rates nfet_g5v0d10v5 at 5 V on the gate and 10.5 V on the drain ("10.5V Vds, 5V Vgs
+* N-type Fet", $PDK_ROOT/sky130A/libs.tech/xschem/sky130_fd_pr/README.md). The table gives no
+* body rating, so its rows hold all three pairs and the body to the 5 V gate rating.
 let hvstress = 0
 let hvvbsmin = 0
 let pair1 = vecmax(window * abs(v(vdd) - v(xsw.gate)))
@@ -185,123 +302,6 @@ let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
 let device = (device + pair3 + abs(device - pair3)) / 2
 let body = vecmin(window * (0 - (v(xsw.gate) + v(xsw.relief) - abs(v(xsw.gate) - v(xsw.relief))) / 2))
 echo "stress of XMrelief: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(vdd)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(vdd) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(vdd) + v(xsw.boost) + abs(v(vdd) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMtop: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.pgate) - v(xsw.gate)))
-let pair2 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.gate) + v(xsw.boost) + abs(v(xsw.gate) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMconn: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.boost)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.boost)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.pgate) + v(xsw.boost) + abs(v(xsw.pgate) - v(xsw.boost))) / 2 - v(xsw.boost)))
-echo "stress of XMpoff: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
-let pair2 = vecmax(window * abs(v(trk) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkb) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkb) + 0 - abs(v(xsw.trkb) - 0)) / 2))
-echo "stress of XMinvn: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.trkb)))
-let pair2 = vecmax(window * abs(v(trk) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkb) + v(vdd) + abs(v(xsw.trkb) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMinvp: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkd) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkd) + 0 - abs(v(xsw.trkd) - 0)) / 2))
-echo "stress of XMdly1n: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.trkd)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkd) + v(vdd) + abs(v(xsw.trkd) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMdly1p: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
-let pair2 = vecmax(window * abs(v(xsw.trkd) - 0))
-let pair3 = vecmax(window * abs(v(xsw.trkbd) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.trkbd) + 0 - abs(v(xsw.trkbd) - 0)) / 2))
-echo "stress of XMdly2n: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkd) - v(xsw.trkbd)))
-let pair2 = vecmax(window * abs(v(xsw.trkd) - v(vdd)))
-let pair3 = vecmax(window * abs(v(xsw.trkbd) - v(vdd)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * ((v(xsw.trkbd) + v(vdd) + abs(v(xsw.trkbd) - v(vdd))) / 2 - v(vdd)))
-echo "stress of XMdly2p: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkbd) - v(xsw.bottom)))
-let pair2 = vecmax(window * abs(v(xsw.trkbd) - 0))
-let pair3 = vecmax(window * abs(v(xsw.bottom) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.bottom) + 0 - abs(v(xsw.bottom) - 0)) / 2))
-echo "stress of XMbot: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(trk) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(trk) - v(xsw.bottom)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
-echo "stress of XMpon: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.gate) - v(xsw.pgate)))
-let pair2 = vecmax(window * abs(v(xsw.gate) - v(xsw.bottom)))
-let pair3 = vecmax(window * abs(v(xsw.pgate) - v(xsw.bottom)))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.pgate) + v(xsw.bottom) - abs(v(xsw.pgate) - v(xsw.bottom))) / 2))
-echo "stress of XMpkeep: $&device V, body $&body V"
-let hvstress = (hvstress + device + abs(hvstress - device)) / 2
-let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
-let pair1 = vecmax(window * abs(v(xsw.trkb) - v(xsw.relief)))
-let pair2 = vecmax(window * abs(v(xsw.trkb) - 0))
-let pair3 = vecmax(window * abs(v(xsw.relief) - 0))
-let device = (pair1 + pair2 + abs(pair1 - pair2)) / 2
-let device = (device + pair3 + abs(device - pair3)) / 2
-let body = vecmin(window * (0 - (v(xsw.relief) + 0 - abs(v(xsw.relief) - 0)) / 2))
-echo "stress of XMdis: $&device V, body $&body V"
 let hvstress = (hvstress + device + abs(hvstress - device)) / 2
 let hvvbsmin = (hvvbsmin + body - abs(hvvbsmin - body)) / 2
 echo "hv_stress_max_v = $&hvstress"

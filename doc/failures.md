@@ -521,6 +521,19 @@ tt from the logic bench's CONVERT stretch.
   units and moved cal_error only to 0.244 LSB, because the count-based estimate absorbs a moved
   group. The fault leaves a group on VSS instead, which model_fine_span catches at 3.52 LSB.
 
+## Thick-oxide bootstrap against the hold ripple
+
+The thick-oxide bootstrap (attempts 5-9 of "Device stress of the usual bootstrap at ff_hot",
+and the faster TRKBD of "Hold node still moving at the decision") met device_stress at every
+corner but broke hold_ripple, a row met before: the hold bench (extracted core, old comparator)
+read 1.30 mV at tt and 0.53 mV at ff_hot for the thick-oxide switch as first drawn, 1.245 mV at
+tt with the faster TRKBD, and 0.95 / 0.53 mV with XCcomp moved back to TRKB. The slow
+thick-oxide clock path moves the opening edge, and XCcomp's charge with it, by tens of
+picoseconds with the ripple, while VHOLD still slews at the start of the 50 ns window. The
+bootstrap of the usual topology with 1.8 V devices is therefore kept. device_stress stays open
+at ff_hot (2.034 V), and so does the boosted well's high-voltage rule, because a well above
+1.8 V needs devices rated for it, which are the thick-oxide ones that broke the hold ripple.
+
 ## Model against the channel on its own parameters
 
 The agreement model first took its fine step and held level from the channel run itself, so it
