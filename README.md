@@ -29,10 +29,10 @@ error value.
 
 | cell | ports | function |
 |---|---|---|
-| bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (11/0.15 um) in the usual topology with a 24 x 24 um MIM boost capacitor charged to VDD in hold; every device but the switch and its input follower XMin is thick oxide (g5v0d10v5), and the boosted well and the clock path's well are high-voltage wells marked with hvi; drawn |
+| bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (11/0.15 um) in the usual topology, an 18 x 18 um MIM boost capacitor charged to VDD in hold, a thick-oxide nfet_g5v0d10v5 relief device in the gate discharge; drawn |
 | bh_hold | VHOLD C0..C3 F0..F5 VREFH VDD VSS | hold capacitor of 416 drawn units, fine bits of 1-32 units and coarse bits of 21-168 units, every MIM one 1.27 x 1.27 um unit in common centroid with a dummy ring; plates driven to VSS or VREFH (lvt pull-ups on an n-well at VREFH); drawn |
 | bh_ladder | VREFH VREFL TS VR1..VR15 VDD VSS | 16 res_high_po segments of about 1.2 kOhm; tap j sampled onto its own Csum/15 capacitor through a complementary switch while TS is high |
-| bh_bias | NB VDD VSS | one bias generator for the 15 comparators: a weak-inversion beta multiplier (PTAT) and a diode over res_high_po (CTAT) summed, lvt PMOS mirror, lvt start-up, referred to VSS |
+| bh_bias | NB VDD VSS | one bias generator for the 15 comparators: a weak-inversion beta multiplier (PTAT) with lvt mirrors and a cascode, and a CTAT share from the VGS of a short lvt device over res_high_po, mirrored into NB without subtraction; an NB precharge at start-up and a 0.4 pF NB capacitor; 14.1 uW at tt; referred to VSS |
 | bh_cmp | INP INN CLK NB Q QB VDD VSS | an NMOS lvt follower on each input (body on its source), a PMOS lvt preamplifier pair with poly loads, a PMOS-input StrongARM latch and a NAND SR latch; NB decoupled locally |
 | bh_enc | T1..T15 B0..B3 VDD VSS | ones counter of 11 mirror full adders |
 | bh_channel | see ip/bh_channel.sp | the top: the six leaves and the kit-cell glue (TRK gating, buffers after the bridges, the inverter that clocks bh_seq) |
@@ -80,52 +80,56 @@ the transistor row (model_agreement on the widths, model_row_error on the transi
 
 ## Results
 
-The figures below come from `bash .ci/run` on a fresh clone of commit 0d856d5 in a mixed-case
-folder with an empty HOME, on 2026-12-23 (run folder build/signoff/bolsterhold, its table in
-spec/table.md). bh_hold and bh_bootsw are simulated from their drawn, C-extracted layouts, every
-other block from its schematic, in ngspice 45; cal_error comes from the model with each corner's
-and sample's parameters from its transistor bench. The four corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in
-SIGNOFF OPEN: everything that failed stands in signoff/pending. CI repeats the run on every
-landing and prints the same table, so CI's log is the record for a later commit.
+The figures below come from `signoff run signoff/bolsterhold.toml -j 8` on the sources of commit
+b882450 with this README's results and signoff/pending not yet filled in, on 2026-12-23 (run folder
+build/signoff/bolsterhold, its table in spec/table.md). bh_hold and bh_bootsw are simulated from
+their drawn, C-extracted layouts, every other block from its schematic, in ngspice 45; cal_error
+comes from the model with each corner's and sample's parameters from its transistor bench. The
+four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C). The run ended in SIGNOFF FAIL only because model_row_error was not yet listed;
+it now stands in signoff/pending with the other open rows. CI repeats the run on every landing
+and prints the same table, so CI's log is the record for a later commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| cal_error, worst of 20 samples (model) | <= 0.25 LSB | 0.100 | 0.106 | 0.107 | 0.117 | met |
-| cal_error_stretch, no mismatch (model) | <= 0.12 LSB | 0.043 | 0.061 | 0.056 | 0.102 | stretch, met |
-| model_agreement, row at coarse level 0 | <= 1.5 mV | 0 | 1.28 | 1.28 | 1.26 | met |
-| offset_sigma (40 samples) | <= 3.5 mV | 5.98 | 6.03 | 6.17 | 7.35 | open |
-| track_settle (extracted core) | <= 0.5 mV | 0.013 | 0.131 | 0.212 | 0.088 | met |
-| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.33 | 0.26 | 0.26 | 0.44 | met |
-| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.07 | 0.88 | 1.07 | 1.30 | stretch, missed |
-| startup | <= 0.5 mV | 0.0012 | 0.021 | 0.021 | 0.0014 | met |
-| power at 10 MS/s | <= 300 uW | 291.9 | | | | met |
-| missing_codes, nonmonotonic (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
-| row_widths, row at coarse level 0 | <= 0.3 LSB | 0.035 | 0.041 | 0.038 | 0.051 | met (judged at tt) |
-| step_linearity | <= 3 % | 0.28 | 0.12 | 0.34 | 0.67 | met |
-| row_drift | <= 0.6 mV | 0.010 | 0.011 | 0.036 | 0.053 | met |
-| inn_pedestal_diff | <= 3 mV | 1.22 | 2.60 | 1.80 | 2.70 | met |
-| pedestal_spread | <= 0.5 mV | 0.09 | 0.10 | 0.05 | 0.17 | met |
-| device_stress, 1.8 V devices | <= 1.98 V | 1.86 | 1.77 | 1.68 | 2.03 | open at ff_hot |
-| trip end shift | <= 5 mV | 0.92 | 0.99 | 0.82 | 0.94 | met |
-| flash_kick | <= 2 mV | 1.13 | 0.24 | 1.16 | 8.28 | open at ff_hot |
-| bias_startup | <= 1 % | 0.50 | 0.49 | 0.56 | 0.43 | met |
+| cal_error, worst of 20 samples (model) | <= 0.25 LSB | 0.0953 | 0.0908 | 0.1189 | 0.1022 | met |
+| cal_error_stretch, no mismatch (model) | <= 0.12 LSB | 0.0568 | 0.0454 | 0.0392 | 0.0821 | stretch, met |
+| offset_sigma (40 samples) | <= 3.5 mV | 5.733 | 5.793 | 5.875 | 6.859 | open |
+| track_settle (extracted core) | <= 0.5 mV | 0.008 | 0.142 | 0.229 | 0.093 | met |
+| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.336 | 0.2679 | 0.2841 | 0.4441 | met |
+| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.134 | 0.9609 | 1.118 | 1.418 | stretch, missed |
+| startup | <= 0.5 mV | 0.0025 | 0.0095 | 0.0031 | 0.0041 | met |
+| power at 10 MS/s | <= 300 uW | 233 |  |  |  | met |
+| missing_codes (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
+| nonmonotonic (channel) | 0 | 0 | 0 | 0 | 0 | met |
+| row_widths, row at coarse level 0 | <= 0.3 LSB | 0.0339 |  |  |  | met |
+| model_agreement | <= 1.5 mV | 0.003 | 1.292 | 1.306 | 1.323 | met |
+| model_row_error | <= 0.3 mV | 0.1145 | 0.9557 | 0.9339 | 0.5571 | open |
+| step_linearity | <= 3 % | 0.5412 | 0.3718 | 0.5705 | 1.307 | met |
+| row_drift | <= 0.6 mV | 0.029 | 0.03 | 0.025 | 0.023 | met |
+| inn_pedestal | <= 3 mV | 1.27 | 2.621 | 1.835 | 2.694 | met |
+| inn_history | <= 0.05 mV | 0.006469 | 0.01567 | 0.04559 | 0.003196 | met |
+| device_stress, 1.8 V devices | <= 1.98 V | 1.861 | 1.766 | 1.682 | 2.034 | open at ff_hot |
+| trip end shift | <= 5 mV | 0.2667 | 0.2681 | 0.2789 | 0.2152 | met |
+| flash_kick | <= 2 mV | 1.142 | 0.2359 | 1.242 | 8.041 | open at ff_hot |
+| bias_startup | <= 1 % | 0.7016 | 0.2668 | 0.1693 | 0.7979 | met |
+| bias_loop_settle | <= 100 ns | 70.01 | 72.27 | 7.414 | 3.806 | met |
 
-The sequencer's rows are met in the same run: the logic bench made 35,269 checks with no
+The sequencer's rows are met in the same run: the logic bench made 41,598 checks with no
 failure, the reset test found no unknown output, and the stock OpenROAD flow on sky130hd routed
-bh_seq with no routing or antenna violation, a worst setup slack of 3.43 ns and a worst hold slack
-of 0.091 ns over the slow and fast corners with a 5 % derate. The drawn leaves' own
-configurations pass whole: bh_hold (zero DRC errors in KLayout and Magic, LVS match,
-array_fine_span and array_plate_settle at the four corners, the planted layout fault caught by
-LVS) and bh_bootsw (zero DRC errors, LVS match, switch_ron). The four planted faults are caught:
-the bias generator's start-up device left out (bias_startup at every corner), a fine-array group
-left on VSS (the model's fine span at tt), a row taken as containing the bin of its last code
-(the logic bench), and a via left out of the drawn hold array (LVS).
+bh_seq with no routing or antenna violation, a worst setup slack of 0.215 ns over ss_100C_1v60
+and ss_n40C_1v60 and a worst hold slack of 0.096 ns over those and ff_n40C_1v95, each with a 5 %
+derate. The routed bh_seq draws 20.3 uW in CONVERT at tt (seq_power, at most 30 uW), so the IP
+takes 253.3 uW with the channel's 233.0 uW. The six planted faults are caught: the bias
+generator's start-up device left out, a fine-array group left on VSS, and four slips in bh_seq
+(a row taken as containing the bin of its last code, only the last bin's cover judged, ROW mode
+ignoring row_sel, and a start that acts on its level); the layout fault, a via left out of the
+drawn hold array, is caught by LVS in the bh_hold configuration.
 
-The run took 216 core-minutes of bench time (about 36 minutes on 8 cores), above the plan's
-160: the channel took about 14 minutes a corner, the model bench 84 runs of 29 s on average, the flow 10.6
-minutes on two threads, and the plate, start-up and hold benches 3.5-5.5 minutes a corner. This
-is listed as ci-budget in signoff/pending. `make test` prints every bench's time after each run.
+The run took 108.6 core-minutes of bench time (14 minutes on 8 cores with nothing else
+running), within the plan's 160: the channel about 8 minutes a corner with its trip search and
+parameter bench, the model bench 84 runs of 18 s on average, the flow 4.9 minutes on two
+threads. `make test` prints every bench's time after each run.
 
 The datasheet (doc/datasheet.md) is generated from this run by `make datasheet`.
 
