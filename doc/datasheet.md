@@ -9,7 +9,7 @@ VREFL (0.74 V) and VREFH (1.06 V), so one LSB is 20 mV. At start-up the sequence
 the flash transition levels by wobbling the hold node with a coarse and a fine capacitor
 array, and then reports every code as a corrected error value.
 
-Every figure here comes from the signoff run whose listed inputs (benches, leaves, layouts and fault patches) match commit 62cd079. Each says whether it comes from the model, the
+Every figure here comes from the signoff run whose listed inputs (benches, leaves, layouts and fault patches) match commit 84478c1. Each says whether it comes from the model, the
 schematic or the extracted layout (bh_hold and bh_bootsw are drawn and extracted; the
 ladder, comparators, bias and encoder are schematic with estimated wire loads).
 
@@ -38,20 +38,52 @@ ladder, comparators, bias and encoder are schematic with estimated wire loads).
 | by 80 | the code is valid at every corner |
 | 95 | CK_CMP falls: bh_seq registers the code and moves TRK_EN, C and F |
 
+## Error output
+
+In CONVERT, bh_seq registers CODE on the rising edge of its clock (CK_CMP falling, 95 ns)
+and presents ERR and OVR one clock later, so ERR belongs to the sample taken one period
+before. ERR is an 11-bit two's-complement number in 1/64 LSB (one LSB is 20 mV), positive
+when the input lies above the set point:
+
+| code | ERR | OVR |
+| --- | --- | --- |
+| 0 | -480 (-7.5 LSB) | 1 |
+| 1-14 | (T'k + T'k+1) / 2 - 8 LSB from the calibrated table | 0 |
+| 15 | +480 (+7.5 LSB) | 1 |
+
+ERR is not valid while BUSY is high, because the plates then move for the calibration.
+After a calibration that raised FAIL, the nominal table (T'j = j LSB) is in use.
+
+## Set point
+
+The loop's set point is the physical transition T8, about 0.90 V. Calibration measures
+T'8 on the endpoint-fit scale but does not move it, so the error that ERR reports is zero
+at T'8 and not at 8 LSB. The table is read through TBL_ADDR and TBL_DATA; firmware that
+needs its reference at the middle of the fitted scale adds T'8 - 8 LSB (entry 8 less
+512) to its reference. The spread of T'8 - 8 LSB over the model bench's 20 mismatch
+samples (model, with each corner's parameters from its transistor bench):
+
+| corner | mean (LSB) | sigma (LSB) | largest (LSB) |
+| --- | --- | --- | --- |
+| tt | +0.026 | 0.277 | 0.516 |
+| ss_cold | -0.031 | 0.286 | 0.609 |
+| ss_hot | -0.008 | 0.298 | 0.625 |
+| ff_hot | +0.025 | 0.282 | 0.578 |
+
 ## Specification rows
 
 | row | limit | worst figure | verdict | source |
 | --- | --- | --- | --- | --- |
-| cal_error | 0.25 LSB | 0.1166 | pass | model, 20 samples |
-| offset_sigma | 3.5 mV | 7.348 | fail (open) | schematic, 40 samples |
-| track_settle | 0.5 mV | 0.212 | pass | extracted core |
-| hold_ripple | 0.5 mV | 0.4359 | pass | extracted core |
-| startup | 0.5 mV | 0.0212 | pass | extracted core |
-| power | 300 uW | 291.9 | pass | schematic comparators, extracted core, tt |
+| cal_error | 0.25 LSB | 0.1189 | pass | model, 20 samples |
+| offset_sigma | 3.5 mV | 6.859 | fail (open) | schematic, 40 samples |
+| track_settle | 0.5 mV | 0.229 | pass | extracted core |
+| hold_ripple | 0.5 mV | 0.4441 | pass | extracted core |
+| startup | 0.5 mV | 0.0095 | pass | extracted core |
+| power | 300 uW | 233 | pass | schematic comparators, extracted core, tt |
 | missing_codes | 0 | 0 | pass | transistors |
 | nonmonotonic | 0 | 0 | pass | transistors |
-| row_widths | 0.3 LSB | 0.0347 | pass | transistors, tt |
-| model_agreement | 1.5 mV | 1.284 | pass | model against transistors |
+| row_widths | 0.3 LSB | 0.0339 | pass | transistors, tt |
+| model_agreement | 1.5 mV | 1.323 | pass | model against transistors |
 
 ## Channel at each corner
 
@@ -60,10 +92,10 @@ track at 0.74 V and the 64-step wobble row at coarse level 0.
 
 | corner | missing codes | non-monotonic steps | fine step (mV) | T1 position |
 | --- | --- | --- | --- | --- |
-| tt | 0 | 0 | 1.274 | 17 |
-| ss_cold | 0 | 0 | 1.284 | 15 |
-| ss_hot | 0 | 0 | 1.282 | 16 |
-| ff_hot | 0 | 0 | 1.256 | 20 |
+| tt | 0 | 0 | 1.274 | 16 |
+| ss_cold | 0 | 0 | 1.285 | 15 |
+| ss_hot | 0 | 0 | 1.282 | 15 |
+| ff_hot | 0 | 0 | 1.257 | 19 |
 
 ![transfer curve](datasheet_transfer.png)
 
@@ -76,11 +108,18 @@ corner's parameters from its transistor bench, 20 mismatch samples a corner:
 
 ## Power
 
-| supply | power at tt (uW) |
+The channel's power is the sum of the average power of VDD, VREFH and VREFL on the
+power bench (transistors) while converting at 10 MS/s. The sequencer's is the routed
+bh_seq's in CONVERT at tt, from the activity of the logic bench (OpenROAD report_power).
+
+| part | power at tt (uW) |
 | --- | --- |
-| VDD | 230.1 |
-| VREFH | 36.4 |
-| VREFL | 25.4 |
+| channel, VDD | 203.1 |
+| channel, VREFH | 17.6 |
+| channel, VREFL | 12.3 |
+| channel | 233.0 |
+| bh_seq converting | 20.3 |
+| IP (channel and bh_seq) | 253.3 |
 
 ![power](datasheet_power.png)
 
@@ -94,6 +133,12 @@ the bias and the encoder are not drawn yet.
 | --- | --- | --- | --- |
 | bh_hold | 133.8 | 164.0 | 21941 |
 | bh_bootsw | 29.1 | 47.8 | 1389 |
-| bh_seq | 250.6 | 250.6 | 62805 |
+| bh_seq | 250.2 | 250.2 | 62625 |
+
+The hold array's MIM units coloured by bit, from the drawn GDS of the run: the fine
+bits about the centre, the coarse bits around them, Ch in units around those, and
+a ring of dummy units.
 
 ![core layout](core_layout.png)
+
+![bootstrapped switch](bootsw_layout.png)
