@@ -341,7 +341,11 @@ echo "input2_v = $&input2"
 * keeps part of it at ss_cold, so the INN is the mean of one sample after every comparator
 * decided low (0.74 V) and one after every comparator decided high (1.06 V), as near its trip a
 * comparator decides either way.
+* A failed .meas keeps its old value, so each is first set far off, where the reader refuses it.
 foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tap_still = 1e3
+  let tap_after_low = -1e3
+  let tap_after_high = -1e3
   meas tran tap_still find v(xladder.l$tap) at=0
   meas tran tap_after_low find v(vr$tap) at=248n
   meas tran tap_after_high find v(vr$tap) at=448n
