@@ -36,14 +36,33 @@ XMNB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.
 XMNB3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ mirror: as XMNB1
 
 * start-up
-* SU is pulled up weakly and held near VSS by XMSD once NB sinks more than the pull-up; until
-* then XMSI pulls P down and XMSP precharges NB. NB's MIM capacitor is sized between two limits:
-* 1 pF slowed NB after the release, so the tails were 4.9 % short at sample 2 at ss_hot, and
-* 0.25 pF let the supply step through to the tails (bias_loop_settle 81 ns at ss_hot).
-XMSU1 SU1 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: lvt for 1.62 V at -40 C, four in series, about 0.7 uA
+* SU is pulled up by a chain of twelve long lvt devices and pulled down by XMSD, one unit of the
+* NB mirror; while SU is high, XMSI pulls P down and XMSP precharges NB. A release by that
+* current balance alone cannot serve every corner, because the chain's current grows with VDD
+* and the fast process far more than a mirror unit: a chain strong enough to carry NB near its
+* level at ss_cold left SU at 0.39 V with fast transistors, 1.98 V and high resistors, and the
+* start-up then cycled against the loop. The inverter XMSN-XMSM adds hysteresis instead: while
+* SU is above its threshold, XMSW bypasses half of the chain, and once XMSD has taken SU below
+* it, the whole chain runs at half the current and SU sits below 50 mV. XCSU carries a fast VDD
+* ramp onto SU, so the bypass is on from power-up. NB's MIM capacitor is sized between two
+* limits: 1 pF slowed NB after the release, so the tails were 4.9 % short at sample 2 at ss_hot,
+* and 0.25 pF let the supply step through to the tails (bias_loop_settle 81 ns at ss_hot).
+XMSU1 SU1 VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: lvt for 1.62 V at -40 C, 0.24 uA at tt with all twelve, twice that bypassed
 XMSU2 SU2 VSS SU1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
 XMSU3 SU3 VSS SU2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
-XMSU4 SU VSS SU3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU4 SU4 VSS SU3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU5 SU5 VSS SU4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU6 SU6 VSS SU5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU7 SU7 VSS SU6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU8 SU8 VSS SU7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU9 SU9 VSS SU8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU10 SU10 VSS SU9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU11 SU11 VSS SU10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSU12 SU VSS SU11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
+XMSW SU6 SUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ hysteresis: bypasses XMSU1 to XMSU6 while SUB is low
+XMSN SUB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis: threshold a little below VDD/2
+XMSM SUB SU VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis: same size as XMSN
+XCSU SU VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ power-up: about 30 fF against about 25 fF on SU; without it the chain alone raised SU too late at ff_hot_rc_high
 XMSD SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: a unit of the NB mirror, releases SU once NB sinks more than the pull-up
 XMSI P SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start-up: lvt, pulls P down from VDD 1.1 V at ss_cold until G rises
 XMSP VDD SU NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up: precharges NB until XMSD takes SU down; wide, so NB is near its level by then
