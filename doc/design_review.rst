@@ -324,3 +324,9 @@ any of them.
      - Segments of 1.2 kOhm with the switches unchanged; a taps bench flips every decision and
        judges the part of the residual that depends on earlier decisions.
      - ``taps`` bench (project row inn_history, at most 0.05 mV)
+   * - R39
+     - ff_hot_rc_high: the bias start-up never released, so NB followed VDD; hold_ripple
+       0.723 mV.
+     - blocks a row
+     - Start-up hysteresis: half the pull-up chain is bypassed only while SU is high.
+     - ``hold`` bench in signoff/hold_crossing.toml, ``bias`` bench

@@ -32,7 +32,7 @@ error value.
 | bh_bootsw | VIN VHOLD TRK VDD VSS | bootstrapped NMOS sampling switch (11/0.15 um) in the usual topology, an 18 x 18 um MIM boost capacitor charged to VDD in hold, a thick-oxide nfet_g5v0d10v5 relief device in the gate discharge; drawn |
 | bh_hold | VHOLD C0..C3 F0..F5 VREFH VDD VSS | hold capacitor of 416 drawn units, fine bits of 1-32 units and coarse bits of 21-168 units, every MIM one 1.27 x 1.27 um unit in common centroid with a dummy ring; plates driven to VSS or VREFH (lvt pull-ups on an n-well at VREFH); drawn |
 | bh_ladder | VREFH VREFL TS VR1..VR15 VDD VSS | 16 res_high_po segments of about 1.2 kOhm; tap j sampled onto its own Csum/15 capacitor through a complementary switch while TS is high |
-| bh_bias | NB VDD VSS | one bias generator for the 15 comparators: a weak-inversion beta multiplier (PTAT) with lvt mirrors and a cascode, and a CTAT share from the VGS of a short lvt device over res_high_po, mirrored into NB without subtraction; an NB precharge at start-up and a 0.4 pF NB capacitor; 14.1 uW at tt; referred to VSS |
+| bh_bias | NB VDD VSS | one bias generator for the 15 comparators: a weak-inversion beta multiplier (PTAT) with lvt mirrors and a cascode, and a CTAT share from the VGS of a short lvt device over res_high_po, mirrored into NB without subtraction; an NB precharge at start-up whose release has hysteresis, so it lets go at every corner, and a 0.4 pF NB capacitor; 13.2 uW at tt; referred to VSS |
 | bh_cmp | INP INN CLK NB Q QB VDD VSS | an NMOS lvt follower on each input (body on its source), a PMOS lvt preamplifier pair with poly loads, a PMOS-input StrongARM latch and a NAND SR latch; NB decoupled locally |
 | bh_enc | T1..T15 B0..B3 VDD VSS | ones counter of 11 mirror full adders |
 | bh_channel | see ip/bh_channel.sp | the top: the six leaves and the kit-cell glue (TRK gating, buffers after the bridges, the inverter that clocks bh_seq) |
@@ -181,7 +181,7 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending, which CI prin
 | bench/ | one ngspice deck for each bench |
 | layout/ | core.py, which draws bh_hold and bh_bootsw; each MIM unit of bh_hold names its plate net in a GDS property |
 | bolsterhold/ | the estimation reference, the channel command, the ngspice runner, the model's parameter bench driver and calibration run, the kit's cell models for Icarus, the flow report reader, the datasheet generator and the measurement code |
-| signoff/ | the channel's sign-off configuration, the drawn leaves' configurations, the copy of the locked limits and the pending list |
+| signoff/ | the channel's sign-off configuration, the drawn leaves' configurations, the hold rejection at the ff_hot_rc_high crossing (hold_crossing.toml), the copy of the locked limits and the pending list |
 | crossings/ | the corners of `make crossings` |
 | tests/ | unit tests, the sequencer testbench, test inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet and its plots (generated), the design review table, the design failures, the crossings record and the layout pictures |
