@@ -330,3 +330,9 @@ any of them.
      - blocks a row
      - Start-up hysteresis: half the pull-up chain is bypassed only while SU is high.
      - ``hold`` bench in signoff/hold_crossing.toml, ``bias`` bench
+   * - R40
+     - ss_cold_high: a 1.8 V device of bh_bootsw sees 2.051 V, so device_stress follows the
+       1.98 V supply, not the fast corner alone.
+     - misleads a user
+     - The README and signoff/pending give the row as open at VDD 1.98 V.
+     - ``track`` bench at ss_cold_high

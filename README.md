@@ -109,7 +109,7 @@ and prints the same table, so CI's log is the record for a later commit.
 | row_drift | <= 0.6 mV | 0.029 | 0.03 | 0.025 | 0.023 | met |
 | inn_pedestal | <= 3 mV | 1.27 | 2.621 | 1.835 | 2.694 | met |
 | inn_history | <= 0.05 mV | 0.006469 | 0.01567 | 0.04559 | 0.003196 | met |
-| device_stress, 1.8 V devices | <= 1.98 V | 1.861 | 1.766 | 1.682 | 2.034 | open at ff_hot |
+| device_stress, 1.8 V devices | <= 1.98 V | 1.861 | 1.766 | 1.682 | 2.034 | open at VDD 1.98 V |
 | trip end shift | <= 5 mV | 0.2667 | 0.2681 | 0.2789 | 0.2152 | met |
 | flash_kick | <= 2 mV | 1.142 | 0.2359 | 1.242 | 8.041 | open at ff_hot |
 | bias_startup | <= 1 % | 0.7016 | 0.2668 | 0.1693 | 0.7979 | met |

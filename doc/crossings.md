@@ -44,4 +44,7 @@ signoff/hold_crossing.toml` on commit 6308364).
 Not run at the crossings: the whole channel, the offset search with mismatch, the track, plate and
 start-up benches on the whole front end, the hold bench at the other three crossings, and the bias
 spread with mismatch. The comparator offset misses its row on the locked corners already
-(signoff/pending).
+(signoff/pending). The bootstrap's device stress fails at ss_cold_high as at ff_hot: the track
+bench, run there alone (`signoff sim crossings/crossings.toml track --corner ss_cold_high
+--samples 0` on commit 6308364, extracted switch), reads 2.051 V across a 1.8 V device against
+1.98 V. Its other rows are met there (track_settle 0.121 mV, inn_pedestal 2.77 mV).
