@@ -80,56 +80,59 @@ the transistor row (model_agreement on the widths, model_row_error on the transi
 
 ## Results
 
-The figures below come from `signoff run signoff/bolsterhold.toml -j 8` on the sources of commit
-b882450 with this README's results and signoff/pending not yet filled in, on 2026-12-23 (run folder
-build/signoff/bolsterhold, its table in spec/table.md). bh_hold and bh_bootsw are simulated from
-their drawn, C-extracted layouts, every other block from its schematic, in ngspice 45; cal_error
-comes from the model with each corner's and sample's parameters from its transistor bench. The
-four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C). The run ended in SIGNOFF FAIL only because model_row_error was not yet listed;
-it now stands in signoff/pending with the other open rows. CI repeats the run on every landing
-and prints the same table, so CI's log is the record for a later commit.
+The figures below come from `make test` as `.ci/run` ran it on a fresh clone of commit 0f57552,
+on 2026-12-24 (run folder build/signoff/bolsterhold, its table in spec/table.md). bh_hold and
+bh_bootsw are simulated from their drawn, C-extracted layouts, every other block from its
+schematic, in ngspice 45; cal_error comes from the model with each corner's and sample's
+parameters from its transistor bench. The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The run ended in SIGNOFF OPEN, with
+every miss under a row of signoff/pending. CI repeats the run on every landing and prints the
+same table, so CI's log is the record for a later commit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| cal_error, worst of 20 samples (model) | <= 0.25 LSB | 0.0953 | 0.0908 | 0.1189 | 0.1022 | met |
+| cal_error, worst of 20 samples (model) | <= 0.25 LSB | 0.1141 | 0.1001 | 0.1044 | 0.1012 | met |
 | cal_error_stretch, no mismatch (model) | <= 0.12 LSB | 0.0568 | 0.0454 | 0.0392 | 0.0821 | stretch, met |
-| offset_sigma (40 samples) | <= 3.5 mV | 5.733 | 5.793 | 5.875 | 6.859 | open |
+| offset_sigma (40 samples) | <= 3.5 mV | 5.515 | 5.357 | 5.713 | 7.368 | open |
 | track_settle (extracted core) | <= 0.5 mV | 0.008 | 0.142 | 0.229 | 0.093 | met |
-| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.336 | 0.2679 | 0.2841 | 0.4441 | met |
-| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.134 | 0.9609 | 1.118 | 1.418 | stretch, missed |
-| startup | <= 0.5 mV | 0.0025 | 0.0095 | 0.0031 | 0.0041 | met |
-| power at 10 MS/s | <= 300 uW | 233 |  |  |  | met |
+| hold_ripple, 1 MHz (extracted core) | <= 0.5 mV | 0.3361 | 0.2679 | 0.2842 | 0.4459 | met |
+| hold_ripple_10mhz, stretch | <= 0.2 mV | 1.129 | 0.9566 | 1.109 | 1.410 | stretch, missed |
+| startup | <= 0.5 mV | 0.0023 | 0.0021 | 0.014 | 0.004 | met |
+| power at 10 MS/s | <= 300 uW | 232.1 |  |  |  | met |
 | missing_codes (channel, 128 cycles) | 0 | 0 | 0 | 0 | 0 | met |
 | nonmonotonic (channel) | 0 | 0 | 0 | 0 | 0 | met |
 | row_widths, row at coarse level 0 | <= 0.3 LSB | 0.0339 |  |  |  | met |
 | model_agreement | <= 1.5 mV | 0.003 | 1.292 | 1.306 | 1.323 | met |
-| model_row_error | <= 0.3 mV | 0.1145 | 0.9557 | 0.9339 | 0.5571 | open |
-| step_linearity | <= 3 % | 0.5412 | 0.3718 | 0.5705 | 1.307 | met |
-| row_drift | <= 0.6 mV | 0.029 | 0.03 | 0.025 | 0.023 | met |
-| inn_pedestal | <= 3 mV | 1.27 | 2.621 | 1.835 | 2.694 | met |
-| inn_history | <= 0.05 mV | 0.006469 | 0.01567 | 0.04559 | 0.003196 | met |
+| model_row_error | <= 0.3 mV | 0.1145 | 0.9557 | 0.934 | 0.7568 | open |
+| step_linearity | <= 3 % | 0.5421 | 0.3732 | 0.5711 | 1.310 | met |
+| row_drift | <= 0.6 mV | 0.03 | 0.03 | 0.025 | 0.022 | met |
+| inn_pedestal | <= 3 mV | 1.270 | 2.621 | 1.835 | 2.694 | met |
+| inn_history | <= 0.05 mV | 0.006468 | 0.01570 | 0.04557 | 0.003132 | met |
 | device_stress, 1.8 V devices | <= 1.98 V | 1.861 | 1.766 | 1.682 | 2.034 | open at VDD 1.98 V |
-| trip end shift | <= 5 mV | 0.2667 | 0.2681 | 0.2789 | 0.2152 | met |
-| flash_kick | <= 2 mV | 1.142 | 0.2359 | 1.242 | 8.041 | open at ff_hot |
-| bias_startup | <= 1 % | 0.7016 | 0.2668 | 0.1693 | 0.7979 | met |
-| bias_loop_settle | <= 100 ns | 70.01 | 72.27 | 7.414 | 3.806 | met |
+| trip end shift | <= 5 mV | 0.2667 | 0.2674 | 0.2794 | 0.2775 | met |
+| flash_kick | <= 2 mV | 1.142 | 0.2359 | 1.242 | 8.038 | open at ff_hot |
+| bias_startup | <= 1 % | 0.6510 | 0.8765 | 0.4721 | 0.7753 | met |
+| bias_loop_settle | <= 100 ns | 62.78 | 67.80 | 5.791 | 2.032 | met |
 
 The sequencer's rows are met in the same run: the logic bench made 41,598 checks with no
 failure, the reset test found no unknown output, and the stock OpenROAD flow on sky130hd routed
 bh_seq with no routing or antenna violation, a worst setup slack of 0.215 ns over ss_100C_1v60
 and ss_n40C_1v60 and a worst hold slack of 0.096 ns over those and ff_n40C_1v95, each with a 5 %
 derate. The routed bh_seq draws 20.3 uW in CONVERT at tt (seq_power, at most 30 uW), so the IP
-takes 253.3 uW with the channel's 233.0 uW. The six planted faults are caught: the bias
+takes 252.4 uW with the channel's 232.1 uW. The six planted faults are caught: the bias
 generator's start-up device left out, a fine-array group left on VSS, and four slips in bh_seq
 (a row taken as containing the bin of its last code, only the last bin's cover judged, ROW mode
 ignoring row_sel, and a start that acts on its level); the layout fault, a via left out of the
 drawn hold array, is caught by LVS in the bh_hold configuration.
 
-The run took 108.6 core-minutes of bench time (14 minutes on 8 cores with nothing else
-running), within the plan's 160: the channel about 8 minutes a corner with its trip search and
-parameter bench, the model bench 84 runs of 18 s on average, the flow 4.9 minutes on two
-threads. `make test` prints every bench's time after each run.
+The configuration took 137.1 core-minutes of bench time, and the whole of `.ci/run` 21.4 minutes on
+8 cores with nothing else running. With signoff/hold_crossing.toml (1.1 core-minutes) and the drawn
+leaves' configurations (0.1) this is 138.3 core-minutes, within the plan's 160: the channel about
+11 minutes a corner with its trip search and parameter bench, the model bench 84 runs of 20 s on
+average, the flow 6.2 minutes on two threads. These times are of 8 runs sharing 8 cores; the same
+benches on the same circuits took 104.7 core-minutes with 7 runs at a time. The hold rejection row
+at the ff_hot_rc_high crossing reads 0.313 mV in the same CI run (signoff/hold_crossing.toml,
+SIGNOFF PASS). `make test` prints every bench's time after each run.
 
 The datasheet (doc/datasheet.md) is generated from this run by `make datasheet`.
 

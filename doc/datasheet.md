@@ -9,7 +9,7 @@ VREFL (0.74 V) and VREFH (1.06 V), so one LSB is 20 mV. At start-up the sequence
 the flash transition levels by wobbling the hold node with a coarse and a fine capacitor
 array, and then reports every code as a corrected error value.
 
-Every figure here comes from the signoff run whose listed inputs (benches, leaves, layouts and fault patches) match commit 84478c1. Each says whether it comes from the model, the
+Every figure here comes from the signoff run whose listed inputs (benches, leaves, layouts and fault patches) match commit 0f57552. Each says whether it comes from the model, the
 schematic or the extracted layout (bh_hold and bh_bootsw are drawn and extracted; the
 ladder, comparators, bias and encoder are schematic with estimated wire loads).
 
@@ -65,21 +65,21 @@ samples (model, with each corner's parameters from its transistor bench):
 
 | corner | mean (LSB) | sigma (LSB) | largest (LSB) |
 | --- | --- | --- | --- |
-| tt | +0.026 | 0.277 | 0.516 |
-| ss_cold | -0.031 | 0.286 | 0.609 |
-| ss_hot | -0.008 | 0.298 | 0.625 |
-| ff_hot | +0.025 | 0.282 | 0.578 |
+| tt | +0.013 | 0.334 | 0.781 |
+| ss_cold | -0.041 | 0.338 | 0.844 |
+| ss_hot | -0.005 | 0.363 | 0.859 |
+| ff_hot | +0.037 | 0.371 | 0.906 |
 
 ## Specification rows
 
 | row | limit | worst figure | verdict | source |
 | --- | --- | --- | --- | --- |
-| cal_error | 0.25 LSB | 0.1189 | pass | model, 20 samples |
-| offset_sigma | 3.5 mV | 6.859 | fail (open) | schematic, 40 samples |
+| cal_error | 0.25 LSB | 0.1141 | pass | model, 20 samples |
+| offset_sigma | 3.5 mV | 7.368 | fail (open) | schematic, 40 samples |
 | track_settle | 0.5 mV | 0.229 | pass | extracted core |
-| hold_ripple | 0.5 mV | 0.4441 | pass | extracted core |
-| startup | 0.5 mV | 0.0095 | pass | extracted core |
-| power | 300 uW | 233 | pass | schematic comparators, extracted core, tt |
+| hold_ripple | 0.5 mV | 0.4459 | pass | extracted core |
+| startup | 0.5 mV | 0.014 | pass | extracted core |
+| power | 300 uW | 232.1 | pass | schematic comparators, extracted core, tt |
 | missing_codes | 0 | 0 | pass | transistors |
 | nonmonotonic | 0 | 0 | pass | transistors |
 | row_widths | 0.3 LSB | 0.0339 | pass | transistors, tt |
@@ -114,12 +114,12 @@ bh_seq's in CONVERT at tt, from the activity of the logic bench (OpenROAD report
 
 | part | power at tt (uW) |
 | --- | --- |
-| channel, VDD | 203.1 |
+| channel, VDD | 202.2 |
 | channel, VREFH | 17.6 |
 | channel, VREFL | 12.3 |
-| channel | 233.0 |
+| channel | 232.1 |
 | bh_seq converting | 20.3 |
-| IP (channel and bh_seq) | 253.3 |
+| IP (channel and bh_seq) | 252.4 |
 
 ![power](datasheet_power.png)
 

@@ -1040,3 +1040,10 @@ bias_startup reads 1.13 % at ff_hot_rc_high (`make crossings`). The tail ends th
 settles over about 200 ns. A 2 us ramp gives 0.56 %, so the excess follows the ramp's slope. The
 earlier generator never released at this crossing, so its 0.72 % there was read on a cycling
 tail. This stands in signoff/pending.
+
+The CI run of commit 0f57552 gives model_row_error 0.757 mV at ff_hot, against 0.557 mV from the
+channel bench at ff_hot on commit 7262301, the last before the hysteresis (`signoff sim
+signoff/bolsterhold.toml channel --corner ff_hot --samples 0`). The parameter bench's trip shifts
+moved by one search step of about 0.19-0.20 mV at eight of the fifteen comparators, both ways,
+with NB 0.1 mV lower at ff_hot, so the row errors of T1 and T2 fell by 0.20 mV and that of T3 rose
+by 0.20 mV. The row's worst figure, 0.956 mV at ss_cold, is unchanged.
