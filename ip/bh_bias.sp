@@ -60,9 +60,9 @@ XMSU10 SU10 VSS SU9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122
 XMSU11 SU11 VSS SU10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
 XMSU12 SU VSS SU11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start-up: as XMSU1
 XMSW SU6 SUB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ hysteresis: bypasses XMSU1 to XMSU6 while SUB is low
-XMSN SUB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis: threshold a little below VDD/2
+XMSN SUB SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis: threshold about 0.38 VDD at tt, 0.69 V at 1.8 V
 XMSM SUB SU VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hysteresis: same size as XMSN
-XCSU SU VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ power-up: about 30 fF against about 25 fF on SU; without it the chain alone raised SU too late at ff_hot_rc_high
+XCSU SU VDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ power-up: about 34 fF, so SU follows a fast VDD ramp; without it the chain alone raised SU too late at ff_hot_rc_high
 XMSD SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ start-up: a unit of the NB mirror, releases SU once NB sinks more than the pull-up
 XMSI P SU VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start-up: lvt, pulls P down from VDD 1.1 V at ss_cold until G rises
 XMSP VDD SU NB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ start-up: precharges NB until XMSD takes SU down; wide, so NB is near its level by then

@@ -129,10 +129,9 @@ The configuration took 137.1 core-minutes of bench time, and the whole of `.ci/r
 8 cores with nothing else running. With signoff/hold_crossing.toml (1.1 core-minutes) and the drawn
 leaves' configurations (0.1) this is 138.3 core-minutes, within the plan's 160: the channel about
 11 minutes a corner with its trip search and parameter bench, the model bench 84 runs of 20 s on
-average, the flow 6.2 minutes on two threads. These times are of 8 runs sharing 8 cores; the same
-benches on the same circuits took 104.7 core-minutes with 7 runs at a time. The hold rejection row
-at the ff_hot_rc_high crossing reads 0.313 mV in the same CI run (signoff/hold_crossing.toml,
-SIGNOFF PASS). `make test` prints every bench's time after each run.
+average, the flow 6.2 minutes on two threads. These times are of 8 runs sharing 8 cores. The hold
+rejection row at the ff_hot_rc_high crossing reads 0.313 mV in the same CI run
+(signoff/hold_crossing.toml, SIGNOFF PASS). `make test` prints every bench's time after each run.
 
 The datasheet (doc/datasheet.md) is generated from this run by `make datasheet`.
 

@@ -1023,14 +1023,14 @@ schematic.
 With the hysteresis, hold_ripple reads 0.313 mV at ff_hot_rc_high (`signoff run
 signoff/hold_crossing.toml`), and the two DC transients keep VHOLD at 2.03 V within 0.1 mV of
 1.98 V over the whole hold, with NB 0.43 mV apart. `signoff run signoff/bolsterhold.toml -j 7` on
-commit 6308364 met every row that it met before at every corner, with bias_startup 0.65, 0.88,
+the sources of commit 6308364 met every row that it met before at every corner, with bias_startup 0.65, 0.88,
 0.47 and 0.78 % at tt, ss_cold, ss_hot and ff_hot, power 232.1 uW and all six faults caught. The
 generator draws 7.33 uA (13.2 uW) at tt, on its own 0 V meter in a scratch copy of the bias bench
 at 1.5-1.95 us.
 
 offset_sigma read 7.37 mV at ff_hot in that run against 6.86 mV before. The added devices come
 before the comparators in every deck, so they shift the mismatch draws. The old circuit with the
-same devices added but left unconnected gives 7.35, 6.83, 6.64 and 6.90 mV at ff_hot on four draws
+same devices added but tied to the rails, so that they carry nothing, gives 7.35, 6.83, 6.64 and 6.90 mV at ff_hot on four draws
 (the run's draw and `--seed 1` to `3` of `signoff sim ... offset --corner ff_hot --samples 40`),
 against 7.37, 6.79, 6.67 and 6.89 mV with the hysteresis, so the circuit moves the figure by at
 most 0.05 mV.
