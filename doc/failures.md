@@ -977,73 +977,71 @@ startup bench.
 
 ## Bias start-up that never let go at ff_hot_rc_high
 
-hold_ripple read 0.723 mV at ff_hot_rc_high (fast transistors, 1.98 V, 125 C, high resistors
-and capacitors) against 0.444 mV at ff_hot (`signoff run signoff/hold_crossing.toml`, drawn
-bh_bootsw and bh_hold extracted, the other blocks schematic), worst at the sample whose hold sits
-at 180 degrees of the ripple.
+hold_ripple read 0.723 mV at ff_hot_rc_high (fast transistors, 1.98 V, 125 C, high resistors and
+capacitors) against 0.444 mV at ff_hot (`signoff run signoff/hold_crossing.toml`, drawn bh_bootsw
+and bh_hold extracted, the other blocks schematic), worst at the sample whose hold sits at 180
+degrees of the ripple.
 
-Two scratch transients of that run's deck, with VDD held at 1.98 V and at 2.03 V and the nodes
-of comparator 8 and of the bias generator saved, showed the path. At the decision edge comparator 8's OP
-and OM rise to within 30 mV of TAIL and fall back through the xhigh_po loads over tens of
-nanoseconds, but they do so alike at both supplies. NB did not: at 2.03 V it rose from
-0.686 to 0.695 V within one sample, FP fell 5.5 mV with it through the follower sinks, and VHOLD
-followed FP through the 15 follower gates, 0.83-1.01 mV below the 1.98 V run from 60 to 80 ns
-into the sample. Over ten samples NB wandered between 680 and 695 mV with no sample period,
-because the generator's start-up never released at this crossing. SU cycled between 0.28 and
-0.51 V with a period of about 115 ns, and in a DC operating point it sat at 0.39 V (0.42 V at
-2.03 V), so XMSI pulled P down by 0.28 uA (0.45 uA), a third to a half of the core's current. The
-four-device pull-up chain grows with VDD and the fast process far more than XMSD, the NB mirror
-unit that has to outrun it, and with high resistors that unit carries its least current. The
-same generator cycled harder with fast transistors at -40 C and 1.98 V (SU 0.16-0.79 V, NB
-768-796 mV in a scratch transient of the generator with 15 clocked comparators), a combination
-that no configuration runs.
+Two scratch transients of that run's deck, with VDD held at 1.98 V and at 2.03 V and the nodes of
+comparator 8 and of the bias generator saved, showed the path. At the decision edge comparator 8's
+OP and OM rise to within 30 mV of TAIL and fall back through the xhigh_po loads over tens of
+nanoseconds, but they do so alike at both supplies. NB did not: at 2.03 V it rose from 0.686 to
+0.695 V within one sample, FP fell 5.5 mV with it through the follower sinks, and VHOLD followed FP
+through the 15 follower gates, 0.83-1.01 mV below the 1.98 V run from 60 to 80 ns into the sample.
+Over ten samples NB wandered between 680 and 695 mV with no sample period, because the generator's
+start-up never released at this crossing. SU cycled between 0.28 and 0.51 V with a period of about
+115 ns, and in a DC operating point it sat at 0.39 V (0.42 V at 2.03 V), so XMSI pulled P down by
+0.28 uA (0.45 uA), a third to a half of the core's current. The four-device pull-up chain grows
+with VDD and the fast process far more than XMSD, the NB mirror unit that has to outrun it, and
+with high resistors that unit carries its least current. The same generator cycled harder with fast
+transistors at -40 C and 1.98 V (SU 0.16-0.79 V, NB 768-796 mV in a scratch transient of the
+generator with 15 clocked comparators), a combination that no configuration runs.
 
 The attempts below ran the bias bench at the four locked corners and the four crossings, on the
 schematic.
 
-1. Eight pull-up devices and two XMSD units held SU below 40 mV at every corner in a DC operating
-   point, and hold_ripple read 0.314 mV at ff_hot_rc_high. But the start-up then let go of NB at
-   about a fifth of its final current, and bias_startup read 100 % at ss_cold, ss_hot and
+1. Eight pull-up devices and two XMSD units held SU below 40 mV at the eight corners checked in DC
+   operating points, and hold_ripple read 0.314 mV at ff_hot_rc_high. But the start-up then let go
+   of NB at about a fifth of its final current, and bias_startup read 100 % at ss_cold, ss_hot and
    ss_cold_rc_low, 17.8 % at ff_hot_low and 7.7 % at tt.
 2. The four-device chain with two or three XMSD units: bias_startup 3.08 and 6.98 % at ss_cold,
    1.73 and 2.75 % at ss_hot.
 3. XMSI and XMSP driven from SU through two inverters: with nothing from XMSI to lift NB, SU rose
-   to 0.85-1.02 V with fast transistors, so the first inverter sat in its transition at -40 C
-   and XMSI still took 1.4 uA (DC operating points).
+   to 0.85-1.02 V with fast transistors, so the first inverter sat in its transition at -40 C and
+   XMSI still took 1.4 uA (DC operating points).
 4. Hysteresis, which is in the design. The chain has twelve devices, and while SU is above the
-   threshold of an inverter on SU, a PMOS bypasses the first six. The start-up then acts as
-   before until XMSD takes SU below that threshold, after which the whole chain runs at half the
-   current and SU sits at 12-46 mV (DC operating points at tt, ss_cold, ff_hot_rc_high and fast transistors
-   at -40 C and 1.98 V). A 4 x 4 um
-   MIM capacitor from VDD to SU keeps the bypass on from a fast power-up. Without it the chain
-   alone raised SU too late, and bias_startup read 99 % at ff_hot_rc_high. With eight devices
-   bypassed the release came late at ss_cold (bias_startup 1.33 %, and 2.22 % with a 6 x 6 um
-   capacitor), and with seven it read 1.05 %.
+   threshold of an inverter on SU, a PMOS bypasses the first six. The start-up then acts as before
+   until XMSD takes SU below that threshold, after which the whole chain runs at half the current
+   and SU sits at 12-46 mV (DC operating points at tt, ss_cold, ff_hot_rc_high and fast transistors
+   at -40 C and 1.98 V). A 4 x 4 um MIM capacitor from VDD to SU keeps the bypass on from a fast
+   power-up. Without it the chain alone raised SU too late, and bias_startup read 99 % at
+   ff_hot_rc_high. With eight devices bypassed the release came late at ss_cold (bias_startup 1.33
+   %, and 2.22 % with a 6 x 6 um capacitor), and with seven it read 1.05 %.
 
 With the hysteresis, hold_ripple reads 0.313 mV at ff_hot_rc_high (`signoff run
-signoff/hold_crossing.toml`), and the two DC transients keep VHOLD at 2.03 V within 0.1 mV of
-1.98 V over the whole hold, with NB 0.43 mV apart. `signoff run signoff/bolsterhold.toml -j 7` on
-the sources of commit 6308364 met every row that it met before at every corner, with bias_startup 0.65, 0.88,
-0.47 and 0.78 % at tt, ss_cold, ss_hot and ff_hot, power 232.1 uW and all six faults caught. The
-generator draws 7.33 uA (13.2 uW) at tt, on its own 0 V meter in a scratch copy of the bias bench
-at 1.5-1.95 us.
+signoff/hold_crossing.toml`), and the two DC transients keep VHOLD at 2.03 V within 0.1 mV of 1.98
+V over the whole hold, with NB 0.43 mV apart. `signoff run signoff/bolsterhold.toml -j 7` on the
+sources of commit 6308364 met every row that it met before at every corner, with bias_startup 0.65,
+0.88, 0.47 and 0.78 % at tt, ss_cold, ss_hot and ff_hot, power 232.1 uW and all six faults caught.
+The generator draws 7.33 uA (13.2 uW) at tt, on its own 0 V meter in a scratch copy of the bias
+bench at 1.5-1.95 us.
 
 offset_sigma read 7.37 mV at ff_hot in that run against 6.86 mV before. The added devices come
 before the comparators in every deck, so they shift the mismatch draws. The old circuit with the
-same devices added but tied to the rails, so that they carry nothing, gives 7.35, 6.83, 6.64 and 6.90 mV at ff_hot on four draws
-(the run's draw and `--seed 1` to `3` of `signoff sim ... offset --corner ff_hot --samples 40`),
-against 7.37, 6.79, 6.67 and 6.89 mV with the hysteresis, so the circuit moves the figure by at
-most 0.05 mV.
+same devices added but tied to the rails, so that they carry nothing, gives 7.35, 6.83, 6.64 and
+6.90 mV at ff_hot on four draws (the run's draw and `--seed 1` to `3` of `signoff sim ... offset
+--corner ff_hot --samples 40`), against 7.37, 6.79, 6.67 and 6.89 mV with the hysteresis, so the
+circuit moves the figure by at most 0.05 mV.
 
 bias_startup reads 1.13 % at ff_hot_rc_high (`make crossings`). The tail ends the 1 us ramp about
 1.2 % high, with NB 1.5 mV and the CTAT loop's node B 1.9 mV above their settled values, and
 settles over about 200 ns. A 2 us ramp gives 0.56 %, so the excess follows the ramp's slope. The
-earlier generator never released at this crossing, so its 0.72 % there was read on a cycling
-tail. This stands in signoff/pending.
+earlier generator never released at this crossing, so its 0.72 % there was read on a cycling tail.
+This stands in signoff/pending.
 
 The CI run of commit 0f57552 gives model_row_error 0.757 mV at ff_hot, against 0.557 mV from the
 channel bench at ff_hot on commit 7262301, the last before the hysteresis (`signoff sim
 signoff/bolsterhold.toml channel --corner ff_hot --samples 0`). The parameter bench's trip shifts
-moved by one search step of about 0.19-0.20 mV at eight of the fifteen comparators, both ways,
+moved by one search step of about 0.19-0.20 mV at twelve of the fifteen comparators, both ways,
 with NB 0.1 mV lower at ff_hot, so the row errors of T1 and T2 fell by 0.20 mV and that of T3 rose
 by 0.20 mV. The row's worst figure, 0.956 mV at ss_cold, is unchanged.
